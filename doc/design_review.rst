@@ -1,0 +1,146 @@
+Design review
+=============
+
+The table below holds the findings R1 to R13 of the design review of the architecture, and the four
+cases S1 to S4 of the second review, filed as issue 5. The cases S1 to S4 were found by reading the plan,
+nothing was simulated for them, and each concerns a part that is not built yet. The second review gave
+no severities, and those of S1 to S4 are the project's own. Each row gives the failing case, the fix made
+to the plan or the reason there is none, and the test or run that covers it. A row whose part is not
+built yet is marked pending and names the part and its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 37 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - An nfet_01v8 finger under 0.42 um has no model in ngspice, and Magic extracts it as
+       special_nfet_01v8, so simulation and lvs fail.
+     - high
+     - The mos PCell, the topology and the CDL name every nfet finger from 0.36 um to under 0.42 um
+       special_nfet_01v8, which is allowed only under areaid.standardc.
+     - Cargo test ``mos::tests`` and signoff lvs of ob_tspcff_1. The sweep array is pending: PCell
+       sweep (brief:pcell-sweep).
+   * - R2
+     - Magic regrows nsdm, psdm and hvtp short of the cell sides, and a kit neighbour then fails
+       nsdm.1, psdm.1, hvtp.2 and npc.2.
+     - high
+     - The .mag writer writes FIXED_BBOX and the GDS view's bands as MASKHINTS_NSDM, MASKHINTS_PSDM
+       and MASKHINTS_HVTP. npc reaches the cell side or stays 0.27 um from it in both views.
+     - drc and abutment of ``signoff run signoff/obrine.toml -D view=mag --only
+       drc,abutment,lvs,lef,original``, and the pytest row-template case that reads the GDS Magic
+       writes from ob_tspcff_1.mag.
+   * - R3
+     - A positive_unate CLK to PULSE arc closes ob_plat_1 at the CLK fall and hides its hold race.
+     - high
+     - The arc is non_unate, with cell_fall the opening delay plus the pulse width, both from the CLK
+       rise, and PULSE carries ``pulse_clock : rise_triggered_high_pulse``. The generated-clock form
+       is dropped.
+     - pending: ob_pgen_2 (brief:ob_pgen_2), characteriser (brief:characteriser), the block's test of
+       one hold path into ob_plat_1 against the calculated closing edge (brief:lfsrctr-hold-test).
+   * - R4
+     - Characterisation at four corners and the Qcrit study run far past the 60 min CI limit.
+     - high
+     - Liberty at two corners, a whole cell-corner a worker with nproc workers, CI's qcrit rows
+       injecting the stated least Qcrit once, bisection in 8 steps, the study in ``make study`` with
+       one cell in CI, and a budget of 30 min on 8 cores.
+     - The stage times that .ci/run prints, kept in doc/runs.md. pending: characteriser
+       (brief:characteriser), qcrit bench (brief:qcrit-bench), study (brief:study).
+   * - R5
+     - 7 by 7 constraint tables and leakage over every input vector exceed the transient cap.
+     - high
+     - 3 by 3 constraint tables, ob_plff4_1's four D pins searched in the same transients, leakage
+       from one stepped transient, and a budget per cell from its pins that fails the stage when
+       exceeded.
+     - pending: characteriser (brief:characteriser).
+   * - R6
+     - Judging Q after the next edge never counts a hold-phase upset, because that edge rewrites
+       every storage node.
+     - high
+     - Q is judged at the sampling instant, the next active edge less the setup time, with D held at
+       the stored value. S3 adds a run with D switched.
+     - pending: qcrit bench (brief:qcrit-bench), study (brief:study).
+   * - R7
+     - A pair was injected with the polarities of two different wells, which no single strike does.
+     - medium
+     - A pair is chosen by its well, and both drains take that well's polarity.
+     - pending: study (brief:study), pairs report (brief:pairs).
+   * - R8
+     - A race through an open pulsed latch passes capture, and removal has no CLK to Q to compare.
+     - medium
+     - A capture passes when Q reaches the expected value within 110% of the settled CLK to Q and
+       does not cross VDD/2 again before the next active edge. A removal point passes when Q stays at
+       the reset value until the next edge.
+     - pending: characteriser with its case that changes D inside the pulse (brief:characteriser),
+       ob_plff_1 (brief:ob_plff_1).
+   * - R9
+     - The integrated energy of an ideal source cancels over a cycle and drops the clock-pin energy.
+     - medium
+     - Each driver's energy is VDD times the charge that its ideal source delivers while its current
+       flows out. The kit's cells use the same bench code.
+     - pending: energy bench with its 10 fF capacitor case and recomputation row
+       (brief:energy-bench), kit bench (brief:kit-bench).
+   * - R10
+     - One deck start per PCell instance, and a second whole run for the .mag view.
+     - medium
+     - One array cell a device, with every instance on labelled nets of its own. The .mag view runs
+       only drc, abutment, lvs, lef and original, under the name obrine-mag.
+     - ``signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original``. The
+       array cells are pending: PCell sweep (brief:pcell-sweep).
+   * - R11
+     - Block-corner Liberty would drive the block's repairs unjudged, and Verilog had no [[rebuilt]]
+       entry.
+     - medium
+     - The block is routed at the typical corner with the judged tt Liberty and signed off by the
+       library's routed check. Slow and fast Liberty come later under a cells configuration of their
+       own. [[rebuilt]] names verilog/.
+     - pending: routed block (brief:lfsrctr), block sign-off (brief:lfsrctr-signoff), Verilog models
+       (brief:verilog).
+   * - R12
+     - A corner without Liberty was thought to fail liberty and arcs for every cell.
+     - low
+     - None. Signoff notes a corner with no Liberty and runs logic and arcs at the corners that have
+       one, so ff_125C_1v80 stays for the retention bench. Every spec row names its corners with a
+       reason.
+     - Signoff's liberty check once Liberty exists. pending: Liberty at tt_025C_1v80
+       (brief:liberty-tt_025C_1v80) and ss_100C_1v80 (brief:liberty-ss_100C_1v80).
+   * - R13
+     - The kit's Liberty lies 8% to 39% from ngspice on its unextracted netlist and has no table at
+       ss 1.8 V.
+     - medium
+     - The kit bench holds our cell's CLK to Q at one point to our own Liberty table, which signoff
+       re-simulates.
+     - pending: kit bench (brief:kit-bench), Liberty (brief:liberty-tt_025C_1v80).
+   * - S1
+     - The block's load on PULSE narrows the pulse at a latch below its write pulse, and no timing,
+       DRC, LVS or pulse row sees it.
+     - high
+     - The pulse row is measured at the latch input under ob_pgen_2's greatest PULSE load (eight
+       ob_plat_1 and their wiring). That load is ob_pgen_2's max_capacitance, and PULSE nets take no
+       buffers.
+     - pending: pulse bench and ob_pgen_2 (brief:pgen-max-capacitance).
+   * - S2
+     - A short CLK high time cuts the internal pulse of ob_plff_1 below its write pulse while setup
+       and hold are met, and Liberty has no min_pulse_width to catch it.
+     - high
+     - The characteriser finds the least CLK high, CLK low and RESET_B low widths by bisection at
+       each Liberty corner, writes them as min_pulse_width and counts their runs in the cell's budget.
+     - pending: characteriser and Liberty (brief:min-pulse-width).
+   * - S3
+     - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
+       which it floats after D switches.
+     - high
+     - Every hold-phase injection, in the study and in CI's qcrit rows, also runs with D switched to
+       the opposite value after the hold time, and the lesser Qcrit is stated.
+     - pending: qcrit bench and study (brief:qcrit-d-switched).
+   * - S4
+     - A CLK edge that leaves Q unchanged gets no internal energy in Liberty, so a power report
+       undercounts the clock.
+     - medium
+     - The characteriser measures the supply energy of CLK rise and fall with Q unchanged, for each D
+       state and CLK slew, writes it as internal_power on CLK and counts the runs in the budget.
+     - pending: characteriser and Liberty (brief:clk-internal-power).

@@ -1,0 +1,182 @@
+use crate::geom::{Layout, Rect, Region as Merged};
+use crate::tech::{rules::Region, Layer, Rule, RuleKind, RULES};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Violation {
+    pub rule: &'static str,
+    pub at: Rect,
+    /// what was measured and what the rule asks, in nm (nm2 for areas)
+    pub found: i64,
+    pub limit: i64,
+}
+
+impl std::fmt::Display for Violation {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let um = |v: i64| v as f64 / 1000.0;
+        write!(
+            f,
+            "{} at ({:.3}, {:.3}) to ({:.3}, {:.3}): {} where the rule asks {}",
+            self.rule,
+            um(self.at.x0),
+            um(self.at.y0),
+            um(self.at.x1),
+            um(self.at.y1),
+            self.found,
+            self.limit
+        )
+    }
+}
+
+#[derive(Debug, PartialEq, Eq)]
+pub enum CheckError {
+    Empty,
+    OffGrid(Layer, Rect),
+    Degenerate(Layer, Rect),
+}
+
+impl std::fmt::Display for CheckError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            CheckError::Empty => write!(f, "the layout has no shapes"),
+            CheckError::OffGrid(l, r) => write!(f, "{:?} box {:?} is off the 5 nm grid (x.1b)", l, r),
+            CheckError::Degenerate(l, r) => write!(f, "{:?} box {:?} has no area", l, r),
+        }
+    }
+}
+
+struct Regions<'a> {
+    layout: &'a Layout,
+    cache: std::collections::HashMap<String, Merged>,
+}
+
+impl<'a> Regions<'a> {
+    fn get(&mut self, region: Region) -> Merged {
+        let key = format!("{:?}", region);
+        if let Some(m) = self.cache.get(&key) {
+            return m.clone();
+        }
+        let l = self.layout;
+        let m = match region {
+            Region::Drawn(layer) => l.region(layer),
+            Region::Gate => l.region(Layer::Poly).and(&l.region(Layer::Diff)),
+            Region::FieldPoly => l.region(Layer::Poly).not(&l.region(Layer::Diff)),
+            Region::PolyContact => l.region(Layer::Licon).and(&l.region(Layer::Poly)),
+            Region::DiffContact => l.region(Layer::Licon).and(&l.region(Layer::Diff)),
+            Region::Ndiff => l.region(Layer::Diff).and(&l.region(Layer::Nsdm)),
+            Region::Pdiff => l.region(Layer::Diff).and(&l.region(Layer::Psdm)),
+        };
+        self.cache.insert(key, m.clone());
+        m
+    }
+
+    /// the boxes a rule is applied to: drawn boxes where the layer is drawn, else merged pieces
+    fn boxes(&mut self, region: Region) -> Vec<Rect> {
+        match region {
+            Region::Drawn(layer) => self.layout.rects(layer),
+            other => self.get(other).rects(),
+        }
+    }
+}
+
+/// width, spacing, enclosure, size and area rules of the table over the merged shapes
+pub fn check(layout: &Layout) -> Result<Vec<Violation>, CheckError> {
+    check_rules(layout, RULES)
+}
+
+pub fn check_rules(layout: &Layout, rules: &[Rule]) -> Result<Vec<Violation>, CheckError> {
+    if layout.shapes.is_empty() {
+        return Err(CheckError::Empty);
+    }
+    for s in &layout.shapes {
+        if s.rect.is_empty() {
+            return Err(CheckError::Degenerate(s.layer, s.rect));
+        }
+        if !s.rect.on_grid(crate::tech::row::GRID) {
+            return Err(CheckError::OffGrid(s.layer, s.rect));
+        }
+    }
+    let mut regions = Regions { layout, cache: Default::default() };
+    let mut out = Vec::new();
+    for rule in rules {
+        let v = rule.value;
+        match rule.kind {
+            RuleKind::Width(region) => {
+                let m = regions.get(region);
+                for s in m.strips().iter().filter(|s| s.width() < v) {
+                    out.push(Violation { rule: rule.name, at: *s, found: s.width(), limit: v });
+                }
+                for c in m.columns().iter().filter(|c| c.height() < v) {
+                    out.push(Violation { rule: rule.name, at: *c, found: c.height(), limit: v });
+                }
+            }
+            RuleKind::Space(region) => {
+                let rects = regions.get(region).rects();
+                spacing(rule, &rects, &rects, true, &mut out);
+            }
+            RuleKind::Separation(a, b) => {
+                let ra = regions.get(a).rects();
+                let rb = regions.get(b).rects();
+                spacing(rule, &ra, &rb, false, &mut out);
+            }
+            RuleKind::Enclosure(inner, outer) => {
+                let o = regions.get(outer);
+                for r in regions.boxes(inner) {
+                    if !o.covers(&r.grow(v)) {
+                        let found = (0..=v).rev().find(|d| o.covers(&r.grow(*d))).map(|d| d as i64).unwrap_or(-1);
+                        out.push(Violation { rule: rule.name, at: r, found, limit: v });
+                    }
+                }
+            }
+            RuleKind::EnclosurePair(inner, outer) => {
+                let o = regions.get(outer);
+                for r in regions.boxes(inner) {
+                    if !o.covers(&r.grow_xy(v, 0)) && !o.covers(&r.grow_xy(0, v)) {
+                        let found = (0..=v)
+                            .rev()
+                            .find(|d| o.covers(&r.grow_xy(*d, 0)) || o.covers(&r.grow_xy(0, *d)))
+                            .unwrap_or(-1);
+                        out.push(Violation { rule: rule.name, at: r, found, limit: v });
+                    }
+                }
+            }
+            RuleKind::Exact(region) => {
+                for r in regions.boxes(region) {
+                    if r.width() != v || r.height() != v {
+                        out.push(Violation { rule: rule.name, at: r, found: r.width().min(r.height()), limit: v });
+                    }
+                }
+            }
+            RuleKind::Area(region) => {
+                for piece in regions.get(region).components() {
+                    let area: i64 = piece.iter().map(|r| r.area()).sum();
+                    if area < v {
+                        let at = piece.iter().skip(1).fold(piece[0], |a, r| a.union(r));
+                        out.push(Violation { rule: rule.name, at, found: area, limit: v });
+                    }
+                }
+            }
+            RuleKind::Derived => {}
+        }
+    }
+    Ok(out)
+}
+
+/// euclidean distance between boxes that neither touch nor overlap
+fn spacing(rule: &Rule, a: &[Rect], b: &[Rect], same: bool, out: &mut Vec<Violation>) {
+    let v = rule.value;
+    for (i, ra) in a.iter().enumerate() {
+        for (j, rb) in b.iter().enumerate() {
+            if same && j <= i {
+                continue;
+            }
+            let (dx, dy) = ra.gaps(rb);
+            if dx == 0 && dy == 0 {
+                continue;
+            }
+            if dx * dx + dy * dy < v * v {
+                let found = ((dx * dx + dy * dy) as f64).sqrt().round() as i64;
+                out.push(Violation { rule: rule.name, at: ra.union(rb), found, limit: v });
+            }
+        }
+    }
+}

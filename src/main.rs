@@ -1,0 +1,157 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use obrine::cells::{self, Cell};
+use obrine::tech::{self, RULES};
+use obrine::topo::{Direction, Use};
+use obrine::views;
+use obrine::write::{self, atomic_write, mag::MagPort};
+
+const USAGE: &str = "usage:
+  obrine build [CELL ...] [--out DIR]     draw cells into DIR (default build)
+  obrine describe CELL [--out DIR]        write DIR/cells/CELL.json
+  obrine rules                            print the rule table and the row template
+  obrine cells                            list the cells";
+
+struct Views {
+    gds: Vec<u8>,
+    mag: String,
+    cdl: String,
+    lef: String,
+    json: String,
+}
+
+fn render(cell: &Cell) -> Result<Views, String> {
+    let ports: Vec<MagPort> = cell
+        .topology
+        .ports
+        .iter()
+        .map(|p| MagPort {
+            name: p.name.clone(),
+            class: match p.usage {
+                Use::Signal => "signal",
+                Use::Power => "power",
+                Use::Ground => "ground",
+            },
+            direction: match p.direction {
+                Direction::Input => "input",
+                Direction::Output => "output",
+                Direction::Inout => "bidirectional",
+            },
+        })
+        .collect();
+    Ok(Views {
+        gds: write::gds::to_bytes(&cell.layout)?,
+        mag: write::mag::to_text(&cell.layout, &ports)?,
+        cdl: views::cdl::write(&cell.topology),
+        lef: views::lef::write(&cell.layout, &cell.topology)?,
+        json: views::describe::write(cell),
+    })
+}
+
+fn emit(out: &Path, name: &str, v: &Views) -> std::io::Result<()> {
+    atomic_write(&out.join("gds").join(format!("{name}.gds")), &v.gds)?;
+    atomic_write(&out.join("mag").join(format!("{name}.mag")), v.mag.as_bytes())?;
+    atomic_write(&out.join("cdl").join(format!("{name}.cdl")), v.cdl.as_bytes())?;
+    atomic_write(&out.join("lef").join(format!("{name}.lef")), v.lef.as_bytes())?;
+    atomic_write(&out.join("cells").join(format!("{name}.json")), v.json.as_bytes())
+}
+
+fn parse_out(args: &mut Vec<String>) -> Result<PathBuf, String> {
+    if let Some(i) = args.iter().position(|a| a == "--out") {
+        if i + 1 >= args.len() {
+            return Err("--out needs a folder".into());
+        }
+        let dir = args.remove(i + 1);
+        args.remove(i);
+        return Ok(PathBuf::from(dir));
+    }
+    Ok(PathBuf::from("build"))
+}
+
+fn run(mut args: Vec<String>) -> Result<(), String> {
+    if args.is_empty() {
+        return Err(USAGE.into());
+    }
+    let command = args.remove(0);
+    match command.as_str() {
+        "build" => {
+            let out = parse_out(&mut args)?;
+            let names: Vec<String> =
+                if args.is_empty() { cells::names().iter().map(|s| s.to_string()).collect() } else { args };
+            // every cell is drawn and checked before anything is written
+            let mut rendered = Vec::new();
+            for n in &names {
+                let cell = cells::build(n).map_err(|e| e.to_string())?;
+                let v = render(&cell).map_err(|e| format!("{n}: {e}"))?;
+                rendered.push((n.clone(), v));
+            }
+            for (n, v) in &rendered {
+                emit(&out, n, v).map_err(|e| format!("{n}: {e}"))?;
+                println!("{n}: written to {}", out.display());
+            }
+            Ok(())
+        }
+        "describe" => {
+            let out = parse_out(&mut args)?;
+            let [name] = args.as_slice() else { return Err(USAGE.into()) };
+            let cell = cells::build(name).map_err(|e| e.to_string())?;
+            let path = out.join("cells").join(format!("{name}.json"));
+            atomic_write(&path, views::describe::write(&cell).as_bytes()).map_err(|e| e.to_string())?;
+            println!("{}", path.display());
+            Ok(())
+        }
+        "rules" => {
+            for r in RULES {
+                println!("{}\t{}\t{}", r.name, r.value, r.about);
+            }
+            use tech::row::*;
+            for (k, v) in [
+                ("row.height", HEIGHT),
+                ("row.site", SITE),
+                ("row.rail_met1_half", RAIL_MET1_HALF),
+                ("row.rail_li_half", RAIL_LI_HALF),
+                ("row.rail_mcon_pitch", RAIL_MCON_PITCH),
+                ("row.nwell_y0", NWELL_Y0),
+                ("row.nwell_y1", NWELL_Y1),
+                ("row.nwell_side", NWELL_SIDE),
+                ("row.nsdm_y0", NSDM_Y0),
+                ("row.nsdm_y1", NSDM_Y1),
+                ("row.psdm_y0", PSDM_Y0),
+                ("row.psdm_y1", PSDM_Y1),
+                ("row.hvtp_y0", HVTP_Y0),
+                ("row.hvtp_y1", HVTP_Y1),
+                ("row.pin_x0", PIN_X0),
+                ("row.pin_dx", PIN_DX),
+                ("row.pin_y0", PIN_Y0),
+                ("row.pin_dy", PIN_DY),
+                ("row.ndiff_y0", NDIFF_Y0),
+                ("row.pdiff_y1", PDIFF_Y1),
+            ] {
+                println!("{k}\t{v}\trow template");
+            }
+            for l in tech::LAYERS {
+                println!("layer.{}\t{}/{}\tGDS layer", l.name, l.gds.0, l.gds.1);
+            }
+            Ok(())
+        }
+        "cells" => {
+            for n in cells::names() {
+                println!("{n}");
+            }
+            Ok(())
+        }
+        _ => Err(USAGE.into()),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("obrine: {e}");
+            ExitCode::from(2)
+        }
+    }
+}

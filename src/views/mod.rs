@@ -1,0 +1,3 @@
+pub mod cdl;
+pub mod describe;
+pub mod lef;
