@@ -180,3 +180,127 @@ fn spacing(rule: &Rule, a: &[Rect], b: &[Rect], same: bool, out: &mut Vec<Violat
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::rules::find;
+
+    fn only(name: &str) -> Vec<Rule> {
+        vec![*find(name).expect("rule in the table")]
+    }
+
+    fn layout(shapes: &[(Layer, Rect)]) -> Layout {
+        let mut l = Layout::new("case");
+        for (layer, r) in shapes {
+            l.add(*layer, *r);
+        }
+        l
+    }
+
+    fn run(name: &str, shapes: &[(Layer, Rect)]) -> Vec<Violation> {
+        check_rules(&layout(shapes), &only(name)).unwrap()
+    }
+
+    #[test]
+    fn width_at_limit_and_past_it() {
+        assert!(run("li.1", &[(Layer::Li1, Rect::new(0, 0, 170, 1000))]).is_empty());
+        let v = run("li.1", &[(Layer::Li1, Rect::new(0, 0, 165, 1000))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].rule, v[0].found, v[0].limit), ("li.1", 165, 170));
+    }
+
+    #[test]
+    fn width_of_merged_shapes() {
+        // two thin boxes side by side make one wide enough wire
+        let halves = [(Layer::Li1, Rect::new(0, 0, 85, 1000)), (Layer::Li1, Rect::new(85, 0, 170, 1000))];
+        assert!(run("li.1", &halves).is_empty());
+    }
+
+    #[test]
+    fn spacing_at_limit_and_past_it() {
+        let a = (Layer::Li1, Rect::new(0, 0, 170, 1000));
+        assert!(run("li.3", &[a, (Layer::Li1, Rect::new(340, 0, 510, 1000))]).is_empty());
+        let v = run("li.3", &[a, (Layer::Li1, Rect::new(335, 0, 505, 1000))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].found, v[0].limit), (165, 170));
+    }
+
+    #[test]
+    fn spacing_is_euclidean_at_corners() {
+        let a = (Layer::Met1, Rect::new(0, 0, 200, 200));
+        // 100 by 100 apart diagonally is 141 nm
+        assert!(run("m1.2", &[a, (Layer::Met1, Rect::new(300, 300, 500, 500))]).is_empty());
+        // 95 by 95 is 134 nm
+        assert_eq!(run("m1.2", &[a, (Layer::Met1, Rect::new(295, 295, 495, 495))]).len(), 1);
+    }
+
+    #[test]
+    fn separation_at_limit_and_past_it() {
+        let diff = (Layer::Diff, Rect::new(0, 0, 1000, 420));
+        assert!(run("poly.4", &[diff, (Layer::Poly, Rect::new(0, 495, 1000, 645))]).is_empty());
+        let v = run("poly.4", &[diff, (Layer::Poly, Rect::new(0, 490, 1000, 640))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].found, v[0].limit), (70, 75));
+    }
+
+    #[test]
+    fn enclosure_at_limit_and_past_it() {
+        let cut = (Layer::Mcon, Rect::new(0, 0, 170, 170));
+        assert!(run("m1.4", &[cut, (Layer::Met1, Rect::new(-30, -30, 200, 200))]).is_empty());
+        let v = run("m1.4", &[cut, (Layer::Met1, Rect::new(-25, -30, 200, 200))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].found, v[0].limit), (25, 30));
+    }
+
+    #[test]
+    fn pair_enclosure_at_limit_and_past_it() {
+        let licon = (Layer::Licon, Rect::new(0, 0, 170, 170));
+        assert!(run("li.5", &[licon, (Layer::Li1, Rect::new(0, -80, 170, 250))]).is_empty());
+        assert!(run("li.5", &[licon, (Layer::Li1, Rect::new(-80, 0, 250, 170))]).is_empty());
+        let v = run("li.5", &[licon, (Layer::Li1, Rect::new(0, -75, 170, 250))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].found, v[0].limit), (75, 80));
+        // 80 on two adjacent sides is not a pair
+        assert_eq!(run("li.5", &[licon, (Layer::Li1, Rect::new(-80, -80, 170, 170))]).len(), 1);
+    }
+
+    #[test]
+    fn exact_size_at_limit_and_past_it() {
+        assert!(run("licon.1", &[(Layer::Licon, Rect::new(0, 0, 170, 170))]).is_empty());
+        assert_eq!(run("licon.1", &[(Layer::Licon, Rect::new(0, 0, 175, 170))]).len(), 1);
+        assert_eq!(run("licon.1", &[(Layer::Licon, Rect::new(0, 0, 165, 170))]).len(), 1);
+    }
+
+    #[test]
+    fn area_at_limit_and_past_it() {
+        assert!(run("li.6", &[(Layer::Li1, Rect::new(0, 0, 170, 330))]).is_empty());
+        let v = run("li.6", &[(Layer::Li1, Rect::new(0, 0, 170, 325))]);
+        assert_eq!(v.len(), 1);
+        assert_eq!((v[0].found, v[0].limit), (55250, 56100));
+    }
+
+    #[test]
+    fn unequal_violations_in_both_orders() {
+        let wide = (Layer::Li1, Rect::new(0, 0, 170, 1000));
+        let near = (Layer::Li1, Rect::new(270, 0, 440, 1000));
+        let nearer = (Layer::Li1, Rect::new(-130, 2000, 40, 3000));
+        let anchor = (Layer::Li1, Rect::new(-460, 2000, -290, 3000));
+        let forward = [wide, near, anchor, nearer];
+        let backward = [nearer, anchor, near, wide];
+        for shapes in [&forward[..], &backward[..]] {
+            let mut found: Vec<i64> = run("li.3", shapes).iter().map(|v| v.found).collect();
+            found.sort();
+            assert_eq!(found, vec![100, 160]);
+        }
+    }
+
+    #[test]
+    fn empty_and_malformed_layouts_are_errors() {
+        assert_eq!(check(&Layout::new("empty")).unwrap_err(), CheckError::Empty);
+        let off = layout(&[(Layer::Li1, Rect::new(0, 0, 172, 400))]);
+        assert!(matches!(check(&off).unwrap_err(), CheckError::OffGrid(Layer::Li1, _)));
+        let flat = layout(&[(Layer::Li1, Rect::new(0, 0, 0, 400))]);
+        assert!(matches!(check(&flat).unwrap_err(), CheckError::Degenerate(Layer::Li1, _)));
+    }
+}

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use obrine::cells::{self, Cell};
+use obrine::pcell::mos::{Kind, Mos};
 use obrine::tech::{self, RULES};
 use obrine::topo::{Direction, Use};
 use obrine::views;
@@ -10,6 +11,8 @@ use obrine::write::{self, atomic_write, mag::MagPort};
 const USAGE: &str = "usage:
   obrine build [CELL ...] [--out DIR]     draw cells into DIR (default build)
   obrine describe CELL [--out DIR]        write DIR/cells/CELL.json
+  obrine pcell mos DEVICE W L FINGERS [--out DIR]
+                                          draw one device (W and L in um) into DIR/pcell/
   obrine rules                            print the rule table and the row template
   obrine cells                            list the cells";
 
@@ -133,6 +136,39 @@ fn run(mut args: Vec<String>) -> Result<(), String> {
             for l in tech::LAYERS {
                 println!("layer.{}\t{}/{}\tGDS layer", l.name, l.gds.0, l.gds.1);
             }
+            Ok(())
+        }
+        "pcell" => {
+            let out = parse_out(&mut args)?;
+            let [kind, device, w, l, fingers] = args.as_slice() else { return Err(USAGE.into()) };
+            if kind != "mos" {
+                return Err(format!("unknown pcell {kind}"));
+            }
+            let kind = match device.as_str() {
+                "nfet_01v8" | "special_nfet_01v8" => Kind::Nfet,
+                "pfet_01v8_hvt" => Kind::PfetHvt,
+                "pfet_01v8" => Kind::Pfet,
+                _ => return Err(format!("unknown device {device}")),
+            };
+            let um = |name: &str, v: &str| -> Result<i64, String> {
+                v.parse::<f64>().map(|f| (f * 1000.0).round() as i64).map_err(|_| format!("parameter {name}: not a number: {v}"))
+            };
+            let mut m = Mos::new(kind, um("W", w)?, um("L", l)?);
+            m.fingers = fingers.parse().map_err(|_| format!("parameter fingers: not a count: {fingers}"))?;
+            m.implants = true;
+            let (drawn, model) = m.draw().map_err(|e| format!("mos: {e}"))?;
+            let cell_name = format!("mos_{}_w{}_l{}_nf{}", device, w, l, fingers).replace('.', "p");
+            let mut layout = drawn.layout;
+            layout.name = cell_name.clone();
+            let v = obrine::check::check(&layout).map_err(|e| format!("{cell_name}: {e}"))?;
+            if !v.is_empty() {
+                let lines: Vec<String> = v.iter().map(|v| v.to_string()).collect();
+                return Err(format!("{cell_name}: {}", lines.join("; ")));
+            }
+            let bytes = write::gds::to_bytes(&layout)?;
+            let path = out.join("pcell").join(format!("{cell_name}.gds"));
+            atomic_write(&path, &bytes).map_err(|e| e.to_string())?;
+            println!("{}: {} written to {}", cell_name, model.name(), path.display());
             Ok(())
         }
         "cells" => {

@@ -275,3 +275,39 @@ pub fn supply_ports(t: &mut Topology) {
     t.port("VPB", Inout, Use::Power);
     t.port("VPWR", Inout, Use::Power);
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::Layer;
+
+    #[test]
+    fn a_rule_violation_stops_the_build_and_names_the_rule() {
+        let mut cell = tspc::ob_tspcff_1().unwrap();
+        // a second li1 wire 100 nm from the Q column
+        let q = cell.layout.shapes.iter().find(|s| s.net.as_deref() == Some("Q") && s.layer == Layer::Li1).unwrap().rect;
+        cell.layout.add(Layer::Li1, Rect::new(q.x1 + 100, q.y0, q.x1 + 270, q.y1));
+        match verify(cell) {
+            Err(e @ BuildError::Rule { .. }) => {
+                let text = e.to_string();
+                assert!(text.contains("ob_tspcff_1") && text.contains("li.3"), "{text}");
+            }
+            Err(e) => panic!("wrong error: {e}"),
+            Ok(_) => panic!("violation not found"),
+        }
+    }
+
+    #[test]
+    fn unknown_cell() {
+        assert!(matches!(build("nokit"), Err(BuildError::UnknownCell(_))));
+    }
+
+    #[test]
+    fn tspc_counts() {
+        let c = build("ob_tspcff_1").unwrap();
+        assert_eq!(c.topology.devices.len(), 11);
+        assert_eq!(c.topology.gates_on("CLK").len(), 4);
+        let b = c.layout.bbox.unwrap();
+        assert!(b.width() * b.height() <= 20_019_200, "area goal");
+    }
+}

@@ -241,7 +241,6 @@ mod tests {
                     m.strap = if fingers > 1 { Strap::Top } else { Strap::None };
                     let (d, _) = m.draw().unwrap();
                     let v = check(&d.layout).unwrap();
-                    let v: Vec<_> = v.iter().filter(|v| !v.rule.starts_with("li.6") && !v.rule.starts_with("npc")).collect();
                     assert!(v.is_empty(), "{kind:?} nf={fingers} w={w}: {:?}", v);
                 }
             }

@@ -1,0 +1,42 @@
+# cells, views and sign-off of the Obrine library
+
+CARGO ?= cargo
+PYTHON ?= python3
+OBRINE := target/release/obrine
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+.PHONY: library setup cells views extract signoff signoff-mag check clean
+
+library: setup cells
+
+setup:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH; the project needs it" >&2; exit 1; }
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+$(OBRINE): $(SOURCES)
+	$(CARGO) build --release --locked
+
+cells: $(OBRINE)
+	$(OBRINE) build
+
+# committed views, compared with the built ones by signoff's rebuilt check
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
+
+extract: cells
+	signoff extract signoff/obrine.toml
+
+signoff: cells
+	signoff run signoff/obrine.toml
+
+signoff-mag: cells
+	signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original
+
+check: setup cells
+	$(CARGO) test --release --locked
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
