@@ -1,7 +1,9 @@
 # cells, views and sign-off of the Obrine library
 
 CARGO ?= cargo
-PYTHON ?= python3
+# a venv over the machine's python3, so that klayout stays visible and pip may install pytest
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 OBRINE := target/release/obrine
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
@@ -9,10 +11,14 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 library: setup cells
 
-setup:
+setup: $(PYTHON)
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c 'import klayout.db' || { echo "python3 has no klayout module" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH; the project needs it" >&2; exit 1; }
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
 
 $(OBRINE): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -39,4 +45,4 @@ check: setup cells
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -30,9 +30,11 @@ SPICEINIT
     echo ".param vdd = 1.8"
     echo ".include $netlist"
     tail -n +2 "$bench" | sed -e "s/^\.param tlow = .*/.param tlow = $tlow/" -e "/^\.end$/d"
+    # quit before the batch pass: a second pass in the same process fails every param measure
     echo ".control"
     echo "run"
     echo "write top.raw v(CLK) v(D) v(Q) v(xdut.x) v(xdut.y) v(xdut.qb)"
+    echo "quit"
     echo ".endc"
     echo ".end"
 } > "$scratch/top.sp"

@@ -11,8 +11,8 @@ On a fresh machine of the project's kind, two commands do all set-up and run the
 
 | command | what it does |
 |---|---|
-| `make library` | installs pytest if it is missing, checks for `signoff` and `$PDK_ROOT`, builds the crate and draws every cell into build/ |
-| `make check` | the same set-up, then `cargo test` and `python3 -m pytest tests` |
+| `make library` | makes a venv in .venv over the machine's python3 and installs pytest there if it is missing, checks for `signoff` and `$PDK_ROOT`, builds the crate and draws every cell into build/ |
+| `make check` | the same set-up, then `cargo test` and `.venv/bin/python -m pytest tests` |
 
 Other targets: `make views` copies the built LEF and CDL into lef/ and cdl/, `make extract` writes
 build/extracted/CELL.spice, `make signoff` and `make signoff-mag` run the sign-off of the GDS and
