@@ -30,7 +30,7 @@ built yet is marked pending and names the part and its row on signoff/pending.
        nsdm.1, psdm.1, hvtp.2 and npc.2.
      - high
      - The .mag writer writes FIXED_BBOX and the GDS view's bands as MASKHINTS_NSDM, MASKHINTS_PSDM
-       and MASKHINTS_HVTP. npc reaches the cell side or stays 0.27 um from it in both views.
+       and MASKHINTS_HVTP, and the npc boxes as MASKHINTS_NPC. npc reaches the cell side or stays 0.27 um from it in both views.
      - drc and abutment of ``signoff run signoff/obrine.toml -D view=mag --only
        drc,abutment,lvs,lef,original``, and the pytest row-template case that reads the GDS Magic
        writes from ob_tspcff_1.mag.
