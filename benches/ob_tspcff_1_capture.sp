@@ -9,7 +9,7 @@ vgnd VGND 0 0
 vnb VNB 0 0
 
 * clock, rising 50% points at 1.05n + k*2n
-* tlow is the low phase between 50% points; the rising edges stay put as it changes
+* tlow is the low phase between 50% points, and the rising edges do not move with it
 vclk CLK 0 PULSE(0 {vdd} 1n 100p 100p {1.9n - tlow} 2n)
 
 * data: captures 1 0 1 1 0 0, with a 0-1-0 pulse on D while CLK is high after the fifth edge

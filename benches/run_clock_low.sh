@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${1:-ss}
 shift || true
 lows=("$@")
-[ ${#lows[@]} -gt 0 ] || lows=(1n 0.5n 0.3n 0.2n 0.15n 0.1n)
+[ ${#lows[@]} -gt 0 ] || lows=(1n 0.5n 0.3n 0.2n 0.175n 0.15n 0.125n 0.1n)
 
 scratch=$(mktemp -d "${TMPDIR:-/tmp}/ob_clock_low.$corner.XXXXXX")
 extracted=$root/build/extracted/ob_tspcff_1.spice
@@ -27,8 +27,7 @@ for netlist in hvt lvt_clk; do
             > "$scratch/$netlist.$low.out" 2>&1 &
     done
 done
-failed=0
-wait || failed=1
+wait
 
 # table
 field() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
