@@ -5,7 +5,7 @@ use crate::geom::{Layout, Rect, Region};
 use crate::pcell::mos::Mos;
 use crate::pcell::ParamError;
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Topology, Use};
+use crate::topo::{Device, Topology, Use};
 
 #[derive(Clone, Debug)]
 pub struct Ff {
@@ -79,6 +79,34 @@ pub fn build(name: &str) -> Result<Cell, BuildError> {
     verify(cell)
 }
 
+/// every device of the topology drawn once, with the model, W, L and fingers that the PCell drew
+pub fn same_devices(cell: &str, topo: &Topology, drawn: &[Device]) -> Result<(), BuildError> {
+    let fail = |message: String| Err(BuildError::Drawing { cell: cell.to_string(), message });
+    if drawn.len() != topo.devices.len() {
+        return fail(format!("{} devices drawn, {} in the topology", drawn.len(), topo.devices.len()));
+    }
+    for t in &topo.devices {
+        let Some(d) = drawn.iter().find(|d| d.name == t.name) else {
+            return fail(format!("device {} is not drawn", t.name));
+        };
+        if (d.model, d.w, d.l, d.fingers) != (t.model, t.w, t.l, t.fingers) {
+            return fail(format!(
+                "device {} is drawn as {} W={} L={} nf={}, the topology has {} W={} L={} nf={}",
+                t.name,
+                d.model.name(),
+                d.w,
+                d.l,
+                d.fingers,
+                t.model.name(),
+                t.w,
+                t.l,
+                t.fingers
+            ));
+        }
+    }
+    Ok(())
+}
+
 pub fn verify(cell: Cell) -> Result<Cell, BuildError> {
     let name = cell.topology.cell.clone();
     match check::check(&cell.layout) {
@@ -93,6 +121,8 @@ pub struct Canvas {
     pub cell: String,
     pub layout: Layout,
     pub width: i64,
+    /// every device drawn, as the PCell reported it
+    pub drawn: Vec<Device>,
 }
 
 impl Canvas {
@@ -100,7 +130,7 @@ impl Canvas {
         let mut layout = Layout::new(cell);
         let width = sites * row::SITE;
         layout.bbox = Some(Rect::new(0, 0, width, row::HEIGHT));
-        Canvas { cell: cell.to_string(), layout, width }
+        Canvas { cell: cell.to_string(), layout, width, drawn: Vec::new() }
     }
 
     fn fail(&self, message: String) -> BuildError {
@@ -109,7 +139,7 @@ impl Canvas {
 
     /// places a device with its diffusion's lower left corner at (x, y); nets name sd0, sd1, ...
     pub fn mos(&mut self, device: &str, m: &Mos, x: i64, y: i64, sd_nets: &[&str]) -> Result<Vec<Rect>, BuildError> {
-        let (drawn, _) = m.draw().map_err(|error| BuildError::Parameter {
+        let (drawn, model) = m.draw().map_err(|error| BuildError::Parameter {
             cell: self.cell.clone(),
             device: device.to_string(),
             error,
@@ -132,6 +162,17 @@ impl Canvas {
             }
         }
         let gates = (0..m.fingers).map(|i| drawn.terminal(&format!("g{i}")).rect.shift(x, y)).collect();
+        self.drawn.push(Device {
+            name: device.to_string(),
+            model,
+            d: String::new(),
+            g: String::new(),
+            s: String::new(),
+            b: String::new(),
+            w: m.w,
+            l: m.l,
+            fingers: m.fingers,
+        });
         Ok(gates)
     }
 
@@ -295,6 +336,23 @@ mod tests {
             Err(e) => panic!("wrong error: {e}"),
             Ok(_) => panic!("violation not found"),
         }
+    }
+
+    #[test]
+    fn a_device_drawn_unlike_its_topology_is_refused() {
+        let mut topo = tspc_topology();
+        topo.devices[0].w += 5;
+        let cell = build("ob_tspcff_1").unwrap();
+        let mut drawn = cell.topology.devices.clone();
+        assert!(same_devices("ob_tspcff_1", &cell.topology, &drawn).is_ok());
+        let e = same_devices("ob_tspcff_1", &topo, &drawn).unwrap_err().to_string();
+        assert!(e.contains("MP1"), "{e}");
+        drawn.pop();
+        assert!(same_devices("ob_tspcff_1", &cell.topology, &drawn).is_err());
+    }
+
+    fn tspc_topology() -> Topology {
+        build("ob_tspcff_1").unwrap().topology
     }
 
     #[test]

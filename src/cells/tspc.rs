@@ -270,5 +270,6 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
             Storage { net: "QB".into(), kind: "dynamic" },
         ],
     };
+    super::same_devices(name, &topo, &cv.drawn)?;
     Ok(Cell { topology: topo, layout: cv.layout, info })
 }
