@@ -1,0 +1,23 @@
+# Run times
+
+Stage times of `.ci/run` on a clean clone of main, as the script prints them. The machine has 8 cores;
+the crates are fetched into a CARGO_HOME inside the clone, so the library stage includes their download
+and compilation.
+
+## Commit 42ff257
+
+Command: `git clone . /tmp/ci3 && cd /tmp/ci3 && env -i HOME=/tmp/emptyhome3 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 8 | 0 |
+| library | `cargo build --release --locked`, `obrine build` | 29 | 0 |
+| tests | `cargo test`, pytest (11 passed, 1 listed miss) | 6 | 0 |
+| signoff | `signoff run signoff/obrine.toml` | 13 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original` | 14 | 0 |
+| total | wall clock | 70 | 0 |
+
+The GDS run ended SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, spec, rebuilt and goals passed
+for ob_tspcff_1, and routed, logic, liberty and arcs failed, each on signoff/pending. The lock check
+had no ../shared beside the clone and was not applicable there; it passes in the working tree. The .mag
+run passed drc, abutment, lvs, lef and original and ended SIGNOFF PARTIAL, as every `--only` run does.
