@@ -129,7 +129,9 @@ built yet is marked pending and names the part and its row on signoff/pending.
      - high
      - The characteriser finds the least CLK high, CLK low and RESET_B low widths by bisection at
        each Liberty corner, writes them as min_pulse_width and counts their runs in the cell's budget.
-     - pending: characteriser and Liberty (brief:min-pulse-width).
+     - pending: characteriser and Liberty (brief:min-pulse-width). For ob_tspcff_1 the case holds:
+       the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
+       0.175 ns low phase, which no setup or hold value shows.
    * - S3
      - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
        which it floats after D switches.
