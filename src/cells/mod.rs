@@ -340,19 +340,15 @@ mod tests {
 
     #[test]
     fn a_device_drawn_unlike_its_topology_is_refused() {
-        let mut topo = tspc_topology();
-        topo.devices[0].w += 5;
         let cell = build("ob_tspcff_1").unwrap();
+        let mut topo = cell.topology.clone();
+        topo.devices[0].w += 5;
         let mut drawn = cell.topology.devices.clone();
         assert!(same_devices("ob_tspcff_1", &cell.topology, &drawn).is_ok());
         let e = same_devices("ob_tspcff_1", &topo, &drawn).unwrap_err().to_string();
         assert!(e.contains("MP1"), "{e}");
         drawn.pop();
         assert!(same_devices("ob_tspcff_1", &cell.topology, &drawn).is_err());
-    }
-
-    fn tspc_topology() -> Topology {
-        build("ob_tspcff_1").unwrap().topology
     }
 
     #[test]

@@ -70,6 +70,9 @@ writes the internal nets in lower case (x, y, qb, n1, n2, n3).
 | area | 15.01 um2 |
 | area goal | at most 20.0192 um2 |
 
+The area is the figure ob_tspcff_1.area_um2 of `signoff run signoff/obrine.toml` at commit 42ff257
+(the clean-clone run of doc/runs.md).
+
 ## Capture bench
 
 The testbench is benches/ob_tspcff_1_capture.sp. CLK has a 2 ns period and 100 ps edges, with its rising
