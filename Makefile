@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python
 OBRINE := target/release/obrine
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-.PHONY: library setup cells views extract signoff signoff-mag check clean
+.PHONY: library setup cells pcells views extract signoff signoff-mag signoff-pcells check clean
 
-library: setup cells
+library: setup cells pcells
 
 setup: $(PYTHON)
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
@@ -26,6 +26,10 @@ $(OBRINE): $(SOURCES)
 cells: $(OBRINE)
 	$(OBRINE) build
 
+# the PCell sweep arrays and their schematics, from one list
+pcells: $(OBRINE)
+	$(OBRINE) sweep tests/cases/pcell_sweep.txt
+
 # committed views, compared with the built ones by signoff's rebuilt check
 views: cells
 	cp build/lef/*.lef lef/
@@ -39,6 +43,9 @@ signoff: cells
 
 signoff-mag: cells
 	signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original
+
+signoff-pcells: pcells
+	signoff run signoff/pcells.toml
 
 check: setup cells
 	$(CARGO) test --release --locked

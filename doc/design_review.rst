@@ -23,8 +23,11 @@ built yet is marked pending and names the part and its row on signoff/pending.
      - high
      - The mos PCell, the topology and the CDL name every nfet finger from 0.36 um to under 0.42 um
        special_nfet_01v8, which is allowed only under areaid.standardc.
-     - Cargo test ``mos::tests`` and signoff lvs of ob_tspcff_1. The sweep array is pending: PCell
-       sweep (brief:pcell-sweep).
+     - Cargo test ``mos::tests``, signoff lvs of ob_tspcff_1, and ``signoff run signoff/pcells.toml``
+       (doc/pcells.md): lvs and the conduct row of pcells_special_nfet_01v8 over W 0.36 to 0.41 um and
+       L 0.15 to 0.175 um. The sweep found that Magic extracts W 0.415 um as nfet_01v8, which has no
+       model, and that L 0.18 um is refused. Both stand in pcells_special_nfet_01v8_limit, listed as
+       pcells:spec:dead_paths_special_limit.
    * - R2
      - Magic regrows nsdm, psdm and hvtp short of the cell sides, and a kit neighbour then fails
        nsdm.1, psdm.1, hvtp.2 and npc.2.
@@ -89,8 +92,9 @@ built yet is marked pending and names the part and its row on signoff/pending.
      - medium
      - One array cell a device, with every instance on labelled nets of its own. The .mag view runs
        only drc, abutment, lvs, lef and original, under the name obrine-mag.
-     - ``signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original``. The
-       array cells are pending: PCell sweep (brief:pcell-sweep).
+     - ``signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original``, and
+       ``signoff run signoff/pcells.toml``: nine array cells of 2 to 36 instances, run whole by .ci/run
+       as the stage pcells (doc/runs.md).
    * - R11
      - Block-corner Liberty would drive the block's repairs unjudged, and Verilog had no [[rebuilt]]
        entry.

@@ -64,6 +64,10 @@ impl<'a> Regions<'a> {
             Region::DiffContact => l.region(Layer::Licon).and(&l.region(Layer::Diff)),
             Region::Ndiff => l.region(Layer::Diff).and(&l.region(Layer::Nsdm)),
             Region::Pdiff => l.region(Layer::Diff).and(&l.region(Layer::Psdm)),
+            Region::DiffTap => Merged::from_rects(&[l.rects(Layer::Diff), l.rects(Layer::Tap)].concat()),
+            Region::TapContact => l.region(Layer::Licon).and(&l.region(Layer::Tap)),
+            Region::Ntap => l.region(Layer::Tap).and(&l.region(Layer::Nsdm)),
+            Region::Ptap => l.region(Layer::Tap).and(&l.region(Layer::Psdm)),
         };
         self.cache.insert(key, m.clone());
         m

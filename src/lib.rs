@@ -2,6 +2,7 @@ pub mod cells;
 pub mod check;
 pub mod geom;
 pub mod pcell;
+pub mod sweep;
 pub mod tech;
 pub mod topo;
 pub mod views;

@@ -93,3 +93,34 @@ fn gds_is_byte_stable() {
     let gb = std::fs::read(b.join("gds/ob_tspcff_1.gds")).unwrap();
     assert_eq!(ga, gb);
 }
+
+fn list(name: &str, text: &str) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("obrine-list-{}-{}.txt", name, std::process::id()));
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+#[test]
+fn the_sweep_writes_an_array_and_a_schematic_for_each_array_of_the_list() {
+    let out = scratch("sweep");
+    let path = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/pcell_sweep.txt");
+    let r = obrine(&["sweep", path], &out);
+    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+    let text = std::fs::read_to_string(path).unwrap();
+    let arrays: Vec<&str> = text.lines().filter_map(|l| l.strip_prefix("array ")).collect();
+    assert_eq!(arrays.len(), 9);
+    for a in arrays {
+        for ext in ["gds", "cdl"] {
+            assert!(out.join(format!("pcells/pcells_{a}.{ext}")).exists(), "pcells_{a}.{ext} missing");
+        }
+    }
+}
+
+#[test]
+fn a_garbled_sweep_list_is_refused_with_its_line() {
+    let path = list("garbled", "array nfet_01v8\nmos 0.42 0.15 1 top\nmos 0.42 0.15 one top\n");
+    refused(&["sweep", path.to_str().unwrap()], "line 3");
+    let path = list("short", "array via_tap_ring\nmos 0.42 0.15 1 top\ntap p 0.41 1\n");
+    refused(&["sweep", path.to_str().unwrap()], "parameter length");
+    refused(&["sweep", "/nonexistent/nokit.txt"], "nokit.txt");
+}

@@ -1,4 +1,6 @@
+pub mod guard_ring;
 pub mod mos;
+pub mod tap_strip;
 pub mod via_stack;
 
 use std::collections::BTreeMap;

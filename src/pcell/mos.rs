@@ -120,11 +120,12 @@ impl Mos {
         let diff = Rect::new(0, 0, self.length(), w);
         lay.add(Layer::Diff, diff);
 
-        let x_first = Self::end_extension(self.left) + self.extra.0 + l / 2;
+        // gate left edges; an L that is no multiple of 10 nm has no centre on the grid
+        let x_first = Self::end_extension(self.left) + self.extra.0;
         let gates: Vec<i64> = (0..self.fingers).map(|i| x_first + i as i64 * self.pitch()).collect();
         let ext = rule("poly.8");
         for (i, gx) in gates.iter().enumerate() {
-            let g = Rect::new(gx - l / 2, -ext, gx - l / 2 + l, w + ext);
+            let g = Rect::new(*gx, -ext, gx + l, w + ext);
             lay.add(Layer::Poly, g);
             terms.insert(format!("g{i}"), Terminal { layer: Layer::Poly, rect: g });
         }
@@ -144,10 +145,10 @@ impl Mos {
             let cx = match end {
                 Some(End::Shared) => continue,
                 Some(End::SharedContact) if k == 0 => continue,
-                Some(End::SharedContact) => gates[k - 1] + l / 2 + Self::contacted_gap() / 2,
-                Some(End::Contact) if k == 0 => gates[0] - l / 2 - rule("licon.11") - licon / 2 - self.extra.0,
-                Some(End::Contact) => gates[k - 1] + l / 2 + rule("licon.11") + licon / 2 + self.extra.1,
-                _ => gates[k - 1] + l / 2 + rule("licon.11") + licon / 2,
+                Some(End::SharedContact) => gates[k - 1] + l + Self::contacted_gap() / 2,
+                Some(End::Contact) if k == 0 => gates[0] - rule("licon.11") - licon / 2 - self.extra.0,
+                Some(End::Contact) => gates[k - 1] + l + rule("licon.11") + licon / 2 + self.extra.1,
+                _ => gates[k - 1] + l + rule("licon.11") + licon / 2,
             };
             let x0 = cx - licon / 2;
             for c in 0..n {
@@ -159,19 +160,40 @@ impl Mos {
             terms.insert(format!("sd{k}"), Terminal { layer: Layer::Li1, rect: li });
         }
 
-        if self.strap != Strap::None && self.fingers > 1 {
+        // a single finger gets a bar wide enough for a poly contact, widened away from a shared end
+        if self.strap != Strap::None {
             let bar = rule("poly.1a").max(licon + 2 * rule("licon.8"));
             let gap = rule("licon.14");
             let (y0, y1) = match self.strap {
                 Strap::Top => (w + gap, w + gap + bar),
                 _ => (-gap - bar, -gap),
             };
-            let x0 = gates[0] - l / 2;
-            let x1 = *gates.last().unwrap() + l / 2;
+            let mut x0 = gates[0];
+            let mut x1 = *gates.last().unwrap() + l;
+            let need = licon + 2 * rule("licon.8a");
+            if x1 - x0 < need {
+                let extra = need - (x1 - x0);
+                let joined = |e: End| e != End::Contact;
+                match (joined(self.left), joined(self.right)) {
+                    (true, true) => {
+                        return Err(ParamError {
+                            parameter: "strap",
+                            message: "a gate between two shared ends has no room for its contact bar".into(),
+                        })
+                    }
+                    (false, true) => x0 -= extra,
+                    (true, false) => x1 += extra,
+                    _ => {
+                        let left = extra / 2 / rule("x.1b") * rule("x.1b");
+                        x0 -= left;
+                        x1 += extra - left;
+                    }
+                }
+            }
             let strap = Rect::new(x0, y0, x1, y1);
             lay.add(Layer::Poly, strap);
             for gx in &gates {
-                let g = Rect::new(gx - l / 2, y0.min(-ext), gx - l / 2 + l, y1.max(w + ext));
+                let g = Rect::new(*gx, y0.min(-ext), gx + l, y1.max(w + ext));
                 lay.add(Layer::Poly, g);
             }
             terms.insert("strap".into(), Terminal { layer: Layer::Poly, rect: strap });
@@ -234,14 +256,14 @@ mod tests {
     fn devices_pass_the_internal_check() {
         for kind in [Kind::Nfet, Kind::PfetHvt, Kind::Pfet] {
             for fingers in 1..=4 {
-                for w in [420, 650, 1000] {
-                    let mut m = Mos::new(kind, w, 150);
+                for (w, l) in [(420, 150), (650, 150), (1000, 150), (420, 165), (650, 175), (420, 500)] {
+                    let mut m = Mos::new(kind, w, l);
                     m.fingers = fingers;
                     m.implants = true;
                     m.strap = if fingers > 1 { Strap::Top } else { Strap::None };
                     let (d, _) = m.draw().unwrap();
                     let v = check(&d.layout).unwrap();
-                    assert!(v.is_empty(), "{kind:?} nf={fingers} w={w}: {:?}", v);
+                    assert!(v.is_empty(), "{kind:?} nf={fingers} w={w} l={l}: {:?}", v);
                 }
             }
         }

@@ -30,6 +30,13 @@ pub enum Region {
     /// diff under nsdm or psdm
     Ndiff,
     Pdiff,
+    /// diff or tap
+    DiffTap,
+    /// licon over tap
+    TapContact,
+    /// tap under nsdm or psdm
+    Ntap,
+    Ptap,
 }
 
 #[derive(Clone, Copy, Debug)]
@@ -53,12 +60,14 @@ pub const RULES: &[Rule] = &[
     r("x.1b", 5, Derived, "manufacturing grid"),
     r("nwell.1", 840, Width(Drawn(Nwell)), "nwell width"),
     r("nwell.2a", 1270, Space(Drawn(Nwell)), "nwell spacing"),
-    r("difftap.1", 150, Width(Drawn(Diff)), "diff width"),
+    r("difftap.1", 150, Width(DiffTap), "diff and tap width"),
     r("difftap.2", 420, Derived, "transistor width, nfet_01v8 and pfet"),
     r("difftap.2b", 360, Derived, "special_nfet_01v8 width under areaid.standardc"),
-    r("difftap.3", 270, Space(Drawn(Diff)), "diff spacing"),
+    r("difftap.3", 270, Space(DiffTap), "diff and tap spacing"),
     r("difftap.8", 180, Enclosure(Pdiff, Drawn(Nwell)), "nwell enclosure of p+ diff"),
     r("difftap.9", 340, Separation(Ndiff, Drawn(Nwell)), "n+ diff to nwell spacing"),
+    r("difftap.10", 180, Enclosure(Ntap, Drawn(Nwell)), "nwell enclosure of n+ tap"),
+    r("difftap.11", 130, Separation(Ptap, Drawn(Nwell)), "p+ tap to nwell spacing"),
     r("poly.1a", 150, Width(Drawn(Poly)), "poly width"),
     r("poly.2", 210, Space(Drawn(Poly)), "poly spacing"),
     r("poly.4", 75, Separation(FieldPoly, Drawn(Diff)), "field poly to diff spacing"),
@@ -68,6 +77,7 @@ pub const RULES: &[Rule] = &[
     r("licon.2", 170, Space(Drawn(Licon)), "licon spacing"),
     r("licon.5a", 40, Enclosure(DiffContact, Drawn(Diff)), "diff enclosure of licon"),
     r("licon.5c", 60, EnclosurePair(DiffContact, Drawn(Diff)), "diff enclosure of licon on two opposite sides"),
+    r("licon.7", 120, EnclosurePair(TapContact, Drawn(Tap)), "tap enclosure of licon on two opposite sides"),
     r("licon.8", 50, Enclosure(PolyContact, Drawn(Poly)), "poly enclosure of licon"),
     r("licon.8a", 80, EnclosurePair(PolyContact, Drawn(Poly)), "poly enclosure of licon on two opposite sides"),
     r("licon.9", 100, Enclosure(PolyContact, Drawn(Npc)), "npc enclosure of poly licon"),
@@ -80,9 +90,13 @@ pub const RULES: &[Rule] = &[
     r("nsd.1", 380, Width(Drawn(Nsdm)), "nsdm width"),
     r("nsd.2", 380, Space(Drawn(Nsdm)), "nsdm spacing"),
     r("nsd.5a", 125, Enclosure(Ndiff, Drawn(Nsdm)), "nsdm enclosure of diff"),
+    r("nsd.5b", 125, Enclosure(Ntap, Drawn(Nsdm)), "nsdm enclosure of tap"),
+    r("nsd.10b", 70110, Area(Ntap), "n+ tap area"),
     r("psd.1", 380, Width(Drawn(Psdm)), "psdm width"),
     r("psd.2", 380, Space(Drawn(Psdm)), "psdm spacing"),
     r("psd.5a", 125, Enclosure(Pdiff, Drawn(Psdm)), "psdm enclosure of diff"),
+    r("psd.5b", 125, Enclosure(Ptap, Drawn(Psdm)), "psdm enclosure of tap"),
+    r("psd.10b", 70110, Area(Ptap), "p+ tap area"),
     r("hvtp.1", 380, Width(Drawn(Hvtp)), "hvtp width"),
     r("hvtp.2", 380, Space(Drawn(Hvtp)), "hvtp spacing"),
     r("hvtp.4", 180, Derived, "hvtp enclosure of pfet_01v8_hvt gate"),

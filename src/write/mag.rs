@@ -29,6 +29,8 @@ pub fn tiles(layout: &Layout) -> Vec<(&'static str, Vec<Rect>)> {
     );
     let ndiff_all = diff.and(&nsdm);
     let pdiff_all = diff.and(&psdm);
+    let tap = g(Layer::Tap);
+    let (ntap, ptap) = (tap.and(&nsdm), tap.and(&psdm));
     let gate = poly.and(&diff);
     let mut out: Vec<(&'static str, Region)> = vec![
         ("nwell", g(Layer::Nwell)),
@@ -40,6 +42,10 @@ pub fn tiles(layout: &Layout) -> Vec<(&'static str, Vec<Rect>)> {
         ("pdiff", pdiff_all.not(&poly).not(&licon)),
         ("ndiffc", licon.and(&ndiff_all)),
         ("pdiffc", licon.and(&pdiff_all)),
+        ("nsubdiff", ntap.not(&licon)),
+        ("psubdiff", ptap.not(&licon)),
+        ("nsubdiffcont", licon.and(&ntap)),
+        ("psubdiffcont", licon.and(&ptap)),
         ("poly", poly.not(&diff).not(&licon)),
         ("polycont", licon.and(&poly).not(&diff)),
         ("locali", li.not(&licon).not(&mcon)),
