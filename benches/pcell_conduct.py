@@ -135,7 +135,7 @@ def run(schematic, header, netlist, folder):
     result = subprocess.run(["ngspice", "-b", "conduct.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     output = result.stdout + result.stderr
     (folder / "conduct.out").write_text(output)
-    errors = [l.strip() for l in output.splitlines() if re.search(r"error|could not find|valid model", l, re.I)]
+    errors = [l.strip() for l in output.splitlines() if re.search(r"error|fatal|could not find|valid model", l, re.I)]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice exit {result.returncode}: {'; '.join(errors[:4]) or output[-400:]}")
     return figures(currents(output, drains))

@@ -453,7 +453,6 @@ fn ring_around(p: &mut Piece, tie: Tie, net: Option<&str>) -> Result<(), String>
 
 fn piece(array: &Array, e: &Entry, substrate_label: &mut bool) -> Result<Piece, String> {
     let n = name(e);
-    let mut take_substrate = || std::mem::replace(substrate_label, false).then_some(SUBSTRATE);
     let model = array.model();
     let mut p = match *e {
         Entry::Mos { w, l, fingers, strap } => mos_piece(model, &n, w, l, fingers, strap)?,
@@ -468,32 +467,34 @@ fn piece(array: &Array, e: &Entry, substrate_label: &mut bool) -> Result<Piece, 
         }
         Entry::Tap { tie, length, contacts } => {
             let d = TapStrip::new(tie, length, contacts).draw().map_err(|e| e.to_string())?;
-            let mut p = Piece::new(&n);
-            p.merge(&d, 0, 0);
-            let net = if tie == Tie::Nwell { Some(n.as_str()) } else { take_substrate() };
-            if let Some(net) = net {
-                p.port(Layer::Li1, net, &d.terminal("tap").rect);
-            }
-            return Ok(p);
+            return Ok(tied(&n, &d, tie, "tap", substrate_label));
         }
         Entry::Ring { tie, width, inner_w, inner_h } => {
             let d = GuardRing::new(tie, Rect::new(0, 0, inner_w, inner_h), width).draw().map_err(|e| e.to_string())?;
-            let mut p = Piece::new(&n);
-            p.merge(&d, 0, 0);
-            let net = if tie == Tie::Nwell { Some(n.as_str()) } else { take_substrate() };
-            if let Some(net) = net {
-                p.port(Layer::Li1, net, &d.terminal("ring").rect);
-            }
-            return Ok(p);
+            return Ok(tied(&n, &d, tie, "ring", substrate_label));
         }
     };
     if model.is_p() {
         ring_around(&mut p, Tie::Nwell, Some(&format!("{n}_b")))?;
     } else {
-        let label = take_substrate();
+        let label = std::mem::replace(substrate_label, false).then_some(SUBSTRATE);
         ring_around(&mut p, Tie::Pwell, label)?;
     }
     Ok(p)
+}
+
+/// a tap strip or ring: an n+ one is a net of its own, and the array's first p+ one carries the substrate's label
+fn tied(n: &str, d: &Drawn, tie: Tie, terminal: &str, substrate_label: &mut bool) -> Piece {
+    let mut p = Piece::new(n);
+    p.merge(d, 0, 0);
+    let net = match tie {
+        Tie::Nwell => Some(n),
+        Tie::Pwell => std::mem::replace(substrate_label, false).then_some(SUBSTRATE),
+    };
+    if let Some(net) = net {
+        p.port(Layer::Li1, net, &d.terminal(terminal).rect);
+    }
+    p
 }
 
 /// the array cell, each instance checked on its own before it is placed

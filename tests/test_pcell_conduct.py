@@ -122,3 +122,24 @@ def test_the_command_needs_signoff_variables(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "pcell_conduct.py"), "x.cdl"], env=env, capture_output=True, text=True)
     assert r.returncode == 2 and "SIGNOFF_HEADER" in r.stderr
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    binary = Path(os.environ.get("OBRINE", ROOT / "target/release/obrine"))
+    if not binary.is_file():
+        pytest.fail(f"{binary} is missing; run cargo build --release first")
+    out = tmp_path_factory.mktemp("sweep")
+    r = subprocess.run([binary, "sweep", ROOT / "tests/cases/pcell_sweep.txt", "--out", out], capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stderr
+    return out / "pcells"
+
+
+# ngspice without signoff's .spiceinit keeps its model parameter check, which the sweep's schematics meet
+# only where the bin cards hold positive parameters at the swept sizes
+@pytest.mark.parametrize("array", ["pcells_nfet_01v8", "pcells_special_nfet_01v8", "pcells_pfet_01v8_hvt", "pcells_pfet_01v8"])
+def test_plain_ngspice_runs_each_array(sweep, header, array, tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    cdl = sweep / f"{array}.cdl"
+    got = bench.run(cdl, header, cdl, tmp_path)
+    assert got["dead_paths"] == 0

@@ -268,4 +268,47 @@ mod tests {
             }
         }
     }
+
+    #[test]
+    fn one_finger_strap_is_widened_away_from_a_shared_end() {
+        let need = rule("licon.1") + 2 * rule("licon.8a");
+        for (left, right) in [(End::Contact, End::Contact), (End::Contact, End::Shared), (End::SharedContact, End::Contact)] {
+            let mut m = Mos::new(Kind::Nfet, 420, 150);
+            m.left = left;
+            m.right = right;
+            m.strap = Strap::Bottom;
+            m.implants = true;
+            let (d, _) = m.draw().unwrap();
+            let (strap, gate) = (d.terminal("strap").rect, d.terminal("g0").rect);
+            assert_eq!(strap.width(), need);
+            match (left, right) {
+                (_, End::Shared) => assert_eq!(strap.x1, gate.x1),
+                (End::SharedContact, _) => assert_eq!(strap.x0, gate.x0),
+                _ => assert!(strap.x0 < gate.x0 && strap.x1 > gate.x1),
+            }
+            assert!(strap.y1 < 0, "a bottom strap lies under the diffusion");
+            let v = check(&d.layout).unwrap();
+            assert!(v.is_empty(), "{left:?} {right:?}: {v:?}");
+        }
+        let mut m = Mos::new(Kind::Nfet, 420, 150);
+        (m.left, m.right, m.strap) = (End::Shared, End::Shared, Strap::Top);
+        assert_eq!(m.draw().unwrap_err().parameter, "strap");
+    }
+
+    #[test]
+    fn a_shared_contact_sits_midway_between_the_gates() {
+        let mut a = Mos::new(Kind::Nfet, 420, 150);
+        a.right = End::SharedContact;
+        let (d, _) = a.draw().unwrap();
+        let (gate, column) = (d.terminal("g0").rect, d.terminal("sd1").rect);
+        assert_eq!(column.x0 - gate.x1, rule("licon.11"));
+        // the diffusion ends under the contact's centre, where the next device's diffusion begins
+        let diff = d.layout.rects(Layer::Diff)[0];
+        assert_eq!(diff.x1, gate.x1 + Mos::contacted_gap() / 2);
+        assert_eq!(column.cx(), diff.x1);
+        let mut b = Mos::new(Kind::Nfet, 420, 150);
+        b.left = End::SharedContact;
+        let (d, _) = b.draw().unwrap();
+        assert!(d.terminals.get("sd0").is_none(), "the left device draws the shared contact");
+    }
 }

@@ -1,9 +1,9 @@
 # PCells
 
 Every device and contact of the library is drawn by four PCells in src/pcell/. Each takes its
-dimensions from the rule table, runs no check of its own, and returns its shapes and its terminals
-(named li1, met1, met2 or poly shapes that routing connects to). The caller runs the internal check on
-what it builds. The sweep below proves the PCells in the kit's decks and in Magic's extraction.
+dimensions from the rule table and returns its shapes and its terminals (named li1, met1, met2 or poly
+shapes that routing connects to). The caller runs the internal check on what it builds. The sweep below
+proves the PCells in the kit's decks and in Magic's extraction.
 
 ## Parameters and limits
 
@@ -51,8 +51,8 @@ sits in nwell 0.18 past the tap (difftap.10) and at least 0.84 each way (nwell.1
 | inner | the clear box inside the ring | 0.63 each way: the implant hole keeps psd.2 (nsd.2) across it |
 | width | tap width | 0.17 and up (licon.1) |
 
-Contacts sit on the centre line: along the top and bottom from 0.12 inside the outer corners, along the
-sides from a contact space clear of those rows. The li1 ring is closed. An n ring's nwell covers the
+Contacts sit on the ring's centre line, snapped to the grid. Along the top and bottom they start 0.12
+inside the outer corners, and along the sides a contact space clear of those rows. The li1 ring is closed. An n ring's nwell covers the
 ring and its inside.
 
 ## The sweep
@@ -78,11 +78,18 @@ The W and L ranges are read from the bin cards (lmin, lmax, wmin, wmax) of the k
 | special_nfet_01v8 | libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice (included by libs.tech/combined/corners/tt.spice) | .subckt sky130_fd_pr__special_nfet_01v8, cards sky130_fd_pr__special_nfet_01v8__model.0 and .1 | 0.36 to 0.42 | 0.15 to 0.18 |
 
 The upper end of each range is the bin card's lmax or wmax. ngspice 45 as signoff runs it (its
-.spiceinit sets ngbehavior=hsa) refuses a device at that end with "could not find a valid modelname",
-at all three corners. A plain `ngspice -b` of the same sizes with `.lib libs.tech/combined/sky130.lib.spice
-tt` accepted them. The device arrays therefore end one 5 nm step under each upper end (W 1009.995,
-L 20.195, special L 0.175), and the ends themselves stand in the _limit arrays, whose conduct rows are
-listed on signoff/pending.
+.spiceinit sets ngbehavior=hsa and ng_nomodcheck) refuses a device at that end with "could not find a
+valid modelname", at all three corners. A plain `ngspice -b` with `.lib libs.tech/combined/sky130.lib.spice
+tt` accepted nfet_01v8, pfet_01v8_hvt and pfet_01v8 at W 1010 um and nfet_01v8 and pfet_01v8_hvt at
+L 20.2 um, each at its least other dimension, and special_nfet_01v8 at L 0.18 um. The device arrays therefore end one 5 nm step under each
+upper end (W 1009.995, L 20.195, special L 0.175), and the ends themselves stand in the _limit arrays,
+whose conduct rows are listed on signoff/pending.
+
+Plain ngspice keeps BSIM4's parameter check, which signoff's runs turn off. It stops on pfet_01v8 at
+W 0.42 um and L 20.195 um (and 20.2 um) with "Fatal: Pclm = -0.00381242 is not positive", from the bin
+card pshort_model.41. pfet_01v8 at W 0.42 um and L 8 um, and at W 7 um and L 20.195 um, ran. The pytest
+case that runs each array's schematic in plain ngspice is a listed miss for pcells_pfet_01v8. A bench
+of the project's own that simulates pfet_01v8 must set ng_nomodcheck or keep its L under that bin.
 
 Magic extracts a special_nfet_01v8 finger of W 0.415 um as sky130_fd_pr__nfet_01v8 (its device rule is
 w<0.42), and the models hold no nfet_01v8 card under 0.42 um. The widest special_nfet_01v8 that
@@ -106,7 +113,3 @@ pcells_special_nfet_01v8_limit. No cell of the library draws an nfet between 0.4
 Both gate strap sides and both shared-diffusion sides appear in every device array. Each gate contact
 is a licon on the strap with its li1 pad and npc. The sources of a multi-finger device are joined on met1,
 its drains by an li1 bar on the side away from the strap.
-
-### Sign-off
-
-SIGNOFF_RUN
