@@ -113,3 +113,25 @@ pcells_special_nfet_01v8_limit. No cell of the library draws an nfet between 0.4
 Both gate strap sides and both shared-diffusion sides appear in every device array. Each gate contact
 is a licon on the strap with its li1 pad and npc. The sources of a multi-finger device are joined on met1,
 its drains by an li1 bar on the side away from the strap.
+
+### Sign-off
+
+The sweep was signed off by `signoff run signoff/pcells.toml`, the stage pcells of `bash .ci/run` on a
+clean clone of commit 590ccf1 (doc/runs.md). It ended SIGNOFF OPEN. drc (Magic's full rules and the
+KLayout deck), lvs and pex passed for all nine arrays, and lock passed. The conduct rows passed for the
+five arrays that end under the models' upper ends and failed, as listed on signoff/pending, for the four
+_limit arrays.
+
+| array cell | lvs | least drain current tt / ss / ff (uA) | drains under 1 nA |
+|---|---|---|---|
+| pcells_nfet_01v8 | 31 devices match | 2.73 / 4.52 / 2.23 | 0 of 29 |
+| pcells_special_nfet_01v8 | 18 devices match | 96.0 / 56.7 / 102.5 | 0 of 16 |
+| pcells_pfet_01v8_hvt | 31 devices match | 0.428 / 0.405 / 0.517 | 0 of 29 |
+| pcells_pfet_01v8 | 31 devices match | 0.537 / 0.440 / 0.601 | 0 of 29 |
+| pcells_via_tap_ring | 1 device matches | 164.6 / 115.8 / 178.8 | 0 of 1 |
+| each _limit array | 2 devices match | ngspice stops: could not find a valid modelname | not measured |
+
+The least currents are the long devices at W 0.42 um and L 20.195 um, over 400 times the 1 nA floor.
+drc took 252 s, the whole stage, with lvs, pex and the benches running beside it. Magic's full DRC
+took 22 s on one nfet_01v8 of W 1009.995 um in a cell of its own, against 1.5 s at W 100 um, and the
+sweep holds six devices of about 1 mm.

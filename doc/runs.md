@@ -21,3 +21,22 @@ The GDS run ended SIGNOFF OPEN. drc, abutment, lvs, pex, lef, original, spec, re
 for ob_tspcff_1, and routed, logic, liberty and arcs failed, each on signoff/pending. The lock check
 had no ../shared beside the clone and was not applicable there; it passes in the working tree. The .mag
 run passed drc, abutment, lvs, lef and original and ended SIGNOFF PARTIAL, as every `--only` run does.
+
+## Commit 590ccf1
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome2 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 4 | 0 |
+| library | `cargo build --release --locked`, `obrine build`, `obrine sweep tests/cases/pcell_sweep.txt` | 19 | 0 |
+| tests | `cargo test`, pytest (23 passed, 2 listed misses) | 63 | 0 |
+| signoff | `signoff run signoff/obrine.toml` | 7 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original` | 8 | 0 |
+| pcells | `signoff run signoff/pcells.toml` | 252 | 0 |
+| total | wall clock | 353 | 0 |
+
+The GDS run ended SIGNOFF OPEN as at 42ff257, and lock passed against the copy of shared/. The pcells
+run ended SIGNOFF OPEN with drc, lvs, pex and lock passed and the four _limit conduct rows open, each on
+signoff/pending (doc/pcells.md).
+
