@@ -2,7 +2,7 @@ Design review
 =============
 
 The table below holds the findings R1 to R13 of the design review of the architecture, and the four
-cases S1 to S4 of the second review, filed as issue 5. The cases S1 to S4 were found by reading the plan,
+cases S1 to S4 of the second review, filed as issue 5, and P1, found by routing a block with the cell. The cases S1 to S4 were found by reading the plan,
 nothing was simulated for them, and each concerns a part that is not built yet. The second review gave
 no severities, and those of S1 to S4 are the project's own. Each row gives the failing case, the fix made
 to the plan or the reason there is none, and the test or run that covers it. A row whose part is not
@@ -150,3 +150,14 @@ built yet is marked pending and names the part and its row on signoff/pending.
      - The characteriser measures the supply energy of CLK rise and fall with Q unchanged, for each D
        state and CLK slew, writes it as internal_power on CLK and counts the runs in the budget.
      - pending: characteriser and Liberty (brief:clk-internal-power).
+   * - P1
+     - A block on the sky130hd platform with eight ob_tspcff_1 stopped at global routing with DRT-0073,
+       no access point for CLK. The LEF wrote the met1 strap that joins CLK's li1 pieces as OBS, and it
+       covers every CLK li1 shape, so no mcon could land on the pin. signoff's lef check passed the view,
+       since it judges that all metal is covered, not that a pin can be reached.
+     - high
+     - The LEF writer puts the met1 of a signal net into that net's PIN beside its li1, and OBS holds
+       only the metal of inner and supply nets. The drawing is unchanged.
+     - tests/test_pin_access.py: OpenROAD's pin_access on every cell of the library placed between two
+       kit tap cells finds an access point for every signal pin, and finds none for CLK on the case
+       LEF tests/cases/ob_tspcff_1_clk_obs.lef. Cargo test ``views::lef::tests``.

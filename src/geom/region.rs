@@ -238,6 +238,20 @@ mod tests {
     }
 
     #[test]
+    fn boxes_touching_at_a_corner_are_two_pieces() {
+        let r = Region::from_rects(&[Rect::new(0, 0, 10, 10), Rect::new(10, 10, 20, 20)]);
+        assert_eq!(r.components().len(), 2);
+        let r = Region::from_rects(&[Rect::new(10, 10, 20, 20), Rect::new(0, 0, 10, 10)]);
+        assert_eq!(r.components().len(), 2);
+        // the other diagonal: the lower box on the right
+        let r = Region::from_rects(&[Rect::new(10, 0, 20, 10), Rect::new(0, 10, 10, 20)]);
+        assert_eq!(r.components().len(), 2);
+        // sharing one nanometre of edge joins them
+        let r = Region::from_rects(&[Rect::new(0, 0, 10, 10), Rect::new(9, 10, 20, 20)]);
+        assert_eq!(r.components().len(), 1);
+    }
+
+    #[test]
     fn boolean_ops() {
         let a = Region::from_rects(&[Rect::new(0, 0, 100, 100)]);
         let b = Region::from_rects(&[Rect::new(50, 0, 150, 100)]);

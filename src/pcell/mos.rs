@@ -59,8 +59,10 @@ impl Mos {
         if self.l < rule("poly.1a") {
             return Err(ParamError { parameter: "L", message: format!("{} nm under poly.1a ({} nm)", self.l, rule("poly.1a")) });
         }
-        if self.l % 5 != 0 || self.w % 5 != 0 {
-            return Err(ParamError { parameter: "W", message: "off the 5 nm grid".into() });
+        for (parameter, value) in [("W", self.w), ("L", self.l)] {
+            if value % rule("x.1b") != 0 {
+                return Err(ParamError { parameter, message: format!("{value} nm is off the 5 nm grid (x.1b)") });
+            }
         }
         match self.kind {
             Kind::Nfet if self.w >= min => Ok(Model::Nfet01v8),
@@ -243,6 +245,14 @@ mod tests {
         assert_eq!(Mos::new(Kind::Nfet, 355, 150).model().unwrap_err().parameter, "W");
         assert_eq!(Mos::new(Kind::PfetHvt, 415, 150).model().unwrap_err().parameter, "W");
         assert!(Mos::new(Kind::PfetHvt, 420, 150).model().is_ok());
+    }
+
+    #[test]
+    fn an_off_grid_w_or_l_is_refused_alone() {
+        assert_eq!(Mos::new(Kind::Nfet, 421, 150).model().unwrap_err().parameter, "W");
+        assert_eq!(Mos::new(Kind::Nfet, 420, 152).model().unwrap_err().parameter, "L");
+        assert_eq!(Mos::new(Kind::PfetHvt, 423, 153).model().unwrap_err().parameter, "W");
+        assert!(Mos::new(Kind::Nfet, 425, 155).model().is_ok());
     }
 
     #[test]

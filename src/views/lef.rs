@@ -16,7 +16,8 @@ fn merged(layout: &Layout, layer: Layer, keep: impl Fn(Option<&str>) -> bool) ->
     Region::from_rects(&rects).rects()
 }
 
-/// the abstract: pins on li1, rails on met1, the rest of the metal as OBS
+/// the abstract: signal pins on li1 with any met1 of their net, rails on met1, the metal of inner and
+/// supply nets as OBS
 pub fn write(layout: &Layout, topo: &Topology) -> Result<String, String> {
     let bbox = layout.bbox.ok_or("no cell box")?;
     if bbox.width() % row::SITE != 0 || bbox.height() != row::HEIGHT {
@@ -54,20 +55,31 @@ pub fn write(layout: &Layout, topo: &Topology) -> Result<String, String> {
         if rects.is_empty() {
             return Err(format!("{name}: pin {} has no shape", p.name));
         }
+        // a signal's met1 (a strap joining its li1 pieces) belongs to its pin, or it would hide the li1 below
+        let mut layers = vec![(layer, rects)];
+        if p.usage == Use::Signal {
+            let m1 = merged(layout, Layer::Met1, |n| n == Some(p.name.as_str()));
+            if !m1.is_empty() {
+                layers.push(("met1", m1));
+            }
+        }
         s += &format!("  PIN {}\n    DIRECTION {dir} ;\n    USE {usage} ;\n", p.name);
         if abut {
             s += "    SHAPE ABUTMENT ;\n";
         }
-        s += &format!("    PORT\n      LAYER {layer} ;\n");
-        for r in &rects {
-            s += &rect_line(r);
+        s += "    PORT\n";
+        for (layer, rects) in &layers {
+            s += &format!("      LAYER {layer} ;\n");
+            for r in rects {
+                s += &rect_line(r);
+            }
         }
         s += &format!("    END\n  END {}\n", p.name);
     }
     s += "  OBS\n";
-    let li_obs = merged(layout, Layer::Li1, |n| !n.map(|n| signal.contains(&n)).unwrap_or(false));
-    let m1_all = merged(layout, Layer::Met1, |_| true);
-    let m1_obs: Vec<Rect> = m1_all
+    let inner = |n: Option<&str>| !n.map(|n| signal.contains(&n)).unwrap_or(false);
+    let li_obs = merged(layout, Layer::Li1, inner);
+    let m1_obs: Vec<Rect> = merged(layout, Layer::Met1, inner)
         .into_iter()
         .filter(|r| !(r.x0 == bbox.x0 && r.x1 == bbox.x1 && (r.y0 < 0 || r.y1 > row::HEIGHT)))
         .collect();
@@ -82,4 +94,42 @@ pub fn write(layout: &Layout, topo: &Topology) -> Result<String, String> {
     }
     s += &format!("  END\nEND {name}\nEND LIBRARY\n");
     Ok(s)
+}
+
+#[cfg(test)]
+mod tests {
+    use crate::cells;
+    use crate::geom::Rect;
+    use crate::tech::Layer;
+
+    fn section<'a>(lef: &'a str, start: &str, end: &str) -> &'a str {
+        let a = lef.find(start).unwrap_or_else(|| panic!("no {start}"));
+        let b = a + lef[a..].find(end).unwrap_or_else(|| panic!("no {end}"));
+        &lef[a..b]
+    }
+
+    #[test]
+    fn a_signal_strap_is_part_of_its_pin_and_no_obstruction() {
+        let cell = cells::build("ob_tspcff_1").unwrap();
+        let lef = super::write(&cell.layout, &cell.topology).unwrap();
+        let strap: Vec<Rect> = cell.layout.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some("CLK")).map(|s| s.rect).collect();
+        assert!(!strap.is_empty());
+        let clk = section(&lef, "PIN CLK", "END CLK");
+        assert!(clk.contains("LAYER li1") && clk.contains("LAYER met1"), "{clk}");
+        let obs = section(&lef, "  OBS", "END ob_tspcff_1");
+        assert!(!obs.contains("0.620 1.630 4.135 1.860"), "{obs}");
+        assert!(clk.contains("RECT 0.620 1.630 4.135 1.860"), "{clk}");
+    }
+
+    #[test]
+    fn met1_of_a_supply_that_reaches_one_side_is_no_rail() {
+        let mut cell = cells::build("ob_tspcff_1").unwrap();
+        cell.layout.add_net(Layer::Met1, Rect::new(0, 1000, 500, 1300), "VPWR");
+        cell.layout.add_net(Layer::Met1, Rect::new(5020, 700, 5520, 1000), "VPWR");
+        let lef = super::write(&cell.layout, &cell.topology).unwrap();
+        let vpwr = section(&lef, "PIN VPWR", "END VPWR");
+        assert_eq!(vpwr.matches(" RECT ").count(), 1, "{vpwr}");
+        let obs = section(&lef, "  OBS", "END ob_tspcff_1");
+        assert!(obs.contains("RECT 0.000 1.000 0.500 1.300") && obs.contains("RECT 5.020 0.700 5.520 1.000"), "{obs}");
+    }
 }

@@ -73,6 +73,22 @@ writes the internal nets in lower case (x, y, qb, n1, n2, n3).
 The area is the figure ob_tspcff_1.area_um2 of `signoff run signoff/obrine.toml` at commit 42ff257
 (the clean-clone run of doc/runs.md).
 
+## Abstract view
+
+lef/ob_tspcff_1.lef gives each signal pin its li1 shapes and, where the net has any, its met1. CLK's three
+li1 pieces are joined by a met1 strap (0.620 1.630 4.135 1.860) that covers every CLK li1 shape, so the
+strap is part of PIN CLK on met1 beside the li1 rectangles. Written as an obstruction, as the first LEF
+view did, it left the router no mcon position on CLK, and a block stopped at global routing with
+DRT-0073 (no access point for CLK). The drawing is kept and the LEF writer is fixed at the cause,
+because the strap is CLK's own wire and a router that lands on it reaches the pin. OBS holds only the
+metal of inner and supply nets.
+
+tests/test_pin_access.py places the cell between two sky130_fd_sc_hd__tapvpwrvgnd_1 in a one-row
+OpenROAD floorplan with the kit's technology LEF and the sky130hd tracks, runs pin_access with met1 to
+met5 as routing layers, and holds every signal pin to at least one access point. It finds one preferred
+access point each for CLK, D and Q on the built LEF, and none for CLK on
+tests/cases/ob_tspcff_1_clk_obs.lef, the view as written at 27b2423.
+
 ## Capture bench
 
 The testbench is benches/ob_tspcff_1_capture.sp. CLK has a 2 ns period and 100 ps edges, with its rising
