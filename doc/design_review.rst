@@ -1,12 +1,14 @@
 Design review
 =============
 
-The table below holds the findings R1 to R13 of the design review of the architecture, and the four
-cases S1 to S4 of the second review, filed as issue 5, and P1, found by routing a block with the cell. The cases S1 to S4 were found by reading the plan,
-nothing was simulated for them, and each concerns a part that is not built yet. The second review gave
-no severities, and those of S1 to S4 are the project's own. Each row gives the failing case, the fix made
-to the plan or the reason there is none, and the test or run that covers it. A row whose part is not
-built yet is marked pending and names the part and its row on signoff/pending.
+The table below holds the findings R1 to R13 of the design review of the architecture, the cases S1 to
+S4 of the second review (filed as issue 5), the cases T1 and T2 of the review of the TSPC precharge
+change, and P1, found by routing a block with the cell. S1 to S4 were found by reading the plan, nothing
+was simulated for them, and each concerns a part that is not built yet. The second review and the
+precharge review gave no severities, so those of S1 to S4, T1 and T2 are the project's own. Each row
+gives the failing case, the fix made to the plan or the reason there is none, and the test or run that
+covers it. A row whose part is not built yet is marked pending and names the part and its row on
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +163,19 @@ built yet is marked pending and names the part and its row on signoff/pending.
      - tests/test_pin_access.py: OpenROAD's pin_access on every cell of the library placed between two
        kit tap cells finds an access point for every signal pin, and finds none for CLK on the case
        LEF tests/cases/ob_tspcff_1_clk_obs.lef. Cargo test ``views::lef::tests``.
+   * - T1
+     - With the second stage precharged only when D or Q is 1, Y floats at 0 through a long clock-low
+       phase with Q and D at 0. At ff 125 C it crosses VDD/2 after 17.1 us while Q stays right to
+       100 us, so a retention bench that judged only Q would state about 23 us.
+     - medium
+     - The retention bench judges every storage node of the cell description and Q, in every state,
+       and the datasheet states the least time.
+     - pending: retention bench (brief:retention-bench). The capture_long row of signoff/obrine.toml
+       holds Q = 1 with D = 0 through 1 us of CLK low at all three corners, the state MP13 is for.
+   * - T2
+     - D's energy now depends on the stored state (15.9 fJ with Q at 0 against 1.5 fJ with Q at 1, CLK
+       low, tt), so one D internal_power entry cannot lie within a factor of 1.35 of both.
+     - medium
+     - D's internal_power carries when conditions on CLK and the stored state.
+     - pending: characteriser and Liberty (brief:d-internal-power).
+

@@ -359,7 +359,7 @@ mod tests {
     #[test]
     fn tspc_counts() {
         let c = build("ob_tspcff_1").unwrap();
-        assert_eq!(c.topology.devices.len(), 11);
+        assert_eq!(c.topology.devices.len(), 13);
         assert_eq!(c.topology.gates_on("CLK").len(), 4);
         let b = c.layout.bbox.unwrap();
         assert!(b.width() * b.height() <= 20_019_200, "area goal");

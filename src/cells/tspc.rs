@@ -1,8 +1,9 @@
 //! true single-phase clock flip-flops
 //!
-//! Stage 1 is a p-latch (X = !D while CLK is low), stage 2 precharges Y while CLK is low and
-//! evaluates Y = !X while it is high, stage 3 is an n-latch (QB = !Y while CLK is high), and an
-//! inverter drives Q. X, Y and QB are dynamic.
+//! Stage 1 is a p-latch (X = !D while CLK is low). Stage 2 precharges Y while CLK is low only through
+//! MP12 (gate X) or MP13 (gate QB) in series with MP4, so Y charges when D or Q is 1, and evaluates
+//! Y = !X while CLK is high. Stage 3 is an n-latch (QB = !Y while CLK is high), and an inverter drives Q.
+//! X, Y and QB are dynamic.
 
 use super::{supply_ports, BuildError, Canvas, Cell, CellInfo, Ff, Storage};
 use crate::geom::Rect;
@@ -18,10 +19,12 @@ struct Sizes {
     p_out: i64,
 }
 
-const DRIVE_1: Sizes = Sizes { n: 420, p: 420, n_out: 550, p_out: 840 };
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_out: 550, p_out: 840 };
 
 fn dev(name: &str, model: Model, d: &str, g: &str, s: &str, w: i64) -> Device {
     let b = if model.is_p() { "VPB" } else { "VNB" };
+    // an nfet under difftap.2 is the kit's special_nfet_01v8, allowed in a standard cell
+    let model = if model == Model::Nfet01v8 && w < rule("difftap.2") { Model::SpecialNfet01v8 } else { model };
     Device {
         name: name.into(),
         model,
@@ -46,7 +49,7 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MP1", P, "n1", "D", "VPWR", z.p),
         dev("MP2", P, "X", "CLK", "n1", z.p),
         dev("MN3", N, "X", "D", "VGND", z.n),
-        dev("MP4", P, "Y", "CLK", "VPWR", z.p),
+        dev("MP4", P, "Y", "CLK", "p1", z.p),
         dev("MN5", N, "Y", "X", "n2", z.n),
         dev("MN6", N, "n2", "CLK", "VGND", z.n),
         dev("MP7", P, "QB", "Y", "VPWR", z.p),
@@ -54,6 +57,8 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN9", N, "n3", "Y", "VGND", z.n),
         dev("MP10", P, "Q", "QB", "VPWR", z.p_out),
         dev("MN11", N, "Q", "QB", "VGND", z.n_out),
+        dev("MP12", P, "p1", "X", "VPWR", z.p),
+        dev("MP13", P, "p1", "QB", "VPWR", z.p),
     ];
     t
 }
@@ -75,176 +80,173 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
     let l = rule("poly.1a");
     let licon = rule("licon.1");
     let li_space = rule("li.3");
-    let poly_space = rule("poly.2");
     let (e, ea) = (rule("licon.8"), rule("licon.8a"));
-    // contact centre from gate centre, and the extra drain length that clears a pad offset to the left
-    let ct = l / 2 + rule("licon.11") + licon / 2;
-    let clear = li_space - e - rule("licon.11");
+    let li_pad = rule("li.5");
+    let m1_space = rule("m1.2");
+
+    // gate pitches: across an uncontacted shared diffusion, across a shared contact, and between two
+    // strips that each end in a contact
     let end = rule("licon.11") + licon + rule("licon.5a");
-    let edge_diff = l / 2 + end;
-    // licon of a pad offset to the left of its gate, whose poly ends flush with the gate's right edge
-    let off_left = |g: i64| (g + l / 2 - e - licon, g + l / 2 - e);
+    let shared = l + rule("poly.2");
+    let contacted = l + 2 * rule("licon.11") + licon;
+    let apart = l + 2 * end + rule("difftap.3");
+    let ct = l / 2 + rule("licon.11") + licon / 2;
 
-    // poly contact rows: high under the pfets, mid below it by a poly space between pads
-    let high = (row::PDIFF_Y1 - z.p - rule("licon.9+psd.5a") - licon, row::PDIFF_Y1 - z.p - rule("licon.9+psd.5a"));
-    let mid = (high.0 - ea - poly_space - e - licon, high.0 - ea - poly_space - e);
-
-    // columns
-    let a1 = rule("npc.2") + rule("licon.9") + licon + e - l / 2;
-    let a2 = a1 + poly_space + licon + 2 * e;
-    let b1 = a2 + ct + clear + licon / 2 + li_space + (licon + e - l / 2);
-    let b2 = b1 + l / 2 + poly_space + (licon + e - l / 2) + ea;
-    let c1 = b2 + ct + clear + licon / 2 + rule("licon.5a") + rule("difftap.3") + edge_diff;
-    let c2 = c1 + ct + clear + licon / 2 + li_space + licon / 2;
-    let e1 = c2 + ct + licon / 2 + rule("licon.5a") + rule("difftap.3") + edge_diff;
-    let right = e1 + ct + clear + licon / 2 + rule("licon.5a") + rule("difftap.3") / 2;
-    if right > cv.width {
-        return Err(BuildError::Drawing { cell: name.into(), message: format!("needs {right} nm, has {}", cv.width) });
+    // gate columns: D, CLK (MP2), X, CLK (MP4, MN6), CLK (MN8), Y, QB (MP13), QB
+    let span = 3 * apart + 2 * contacted + 2 * shared;
+    let c1 = (cv.width - span) / 2 / 5 * 5;
+    let (c2, c3) = (c1 + shared, c1 + shared + apart);
+    let (c4, c5) = (c3 + contacted, c3 + contacted + apart);
+    let (c6, c6q) = (c5 + shared, c5 + shared + contacted);
+    let c7 = c6q + apart;
+    if c1 - l / 2 - end < rule("difftap.3") / 2 {
+        let need = span + 2 * (l / 2 + end) + rule("difftap.3");
+        return Err(BuildError::Drawing { cell: name.into(), message: format!("needs {need} nm, has {}", cv.width) });
     }
 
-    let nb = row::NDIFF_Y0;
+    // narrow nfets keep the top edge of a difftap.2 device, which keeps their contacts clear of the rail
+    let nb = row::NDIFF_Y0 + rule("difftap.2") - z.n;
     let pt = row::PDIFF_Y1;
     let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
-    let shared = rule("poly.2") / 2;
-    let half_gap = |pitch: i64| (pitch - l - 2 * shared) / 2;
+    let x0 = |c: i64, m: &Mos| c - l / 2 - m.first_gate();
 
-    // stage 1: X = !D while CLK is low
-    let mn3 = mos(nk, z.n, End::Contact, End::Contact, (0, clear));
-    let g = cv.mos("MN3", &mn3, a1 - edge_diff, nb, &["VGND", "X"])?;
-    let mn3_g = g[0];
-    let h = half_gap(a2 - a1);
-    let mp1 = mos(pk, z.p, End::Contact, End::Shared, (0, h));
-    let g = cv.mos("MP1", &mp1, a1 - edge_diff, pt - z.p, &["VPWR"])?;
-    let mp1_g = g[0];
-    let mp2 = mos(pk, z.p, End::Shared, End::Contact, (h, clear));
-    let g = cv.mos("MP2", &mp2, a1 - edge_diff + mp1.length(), pt - z.p, &["", "X"])?;
-    let mp2_g = g[0];
+    // p row: VPWR | MP1 | n1 | MP2 | X,  VPWR | MP12 | p1 | MP4 | Y,  QB | MP7 | VPWR | MP13 | p1,  VPWR | MP10 | Q
+    let mp1 = mos(pk, z.p, End::Contact, End::Shared, (0, 0));
+    let mp1_g = cv.mos("MP1", &mp1, x0(c1, &mp1), pt - z.p, &["VPWR"])?[0];
+    let mp2 = mos(pk, z.p, End::Shared, End::Contact, (0, 0));
+    let mp2_g = cv.mos("MP2", &mp2, x0(c2, &mp2), pt - z.p, &["", "X"])?[0];
+    let mp12 = mos(pk, z.p, End::Contact, End::SharedContact, (0, 0));
+    let mp12_g = cv.mos("MP12", &mp12, x0(c3, &mp12), pt - z.p, &["VPWR", "p1"])?[0];
+    let mp4 = mos(pk, z.p, End::SharedContact, End::Contact, (0, 0));
+    let mp4_g = cv.mos("MP4", &mp4, x0(c4, &mp4), pt - z.p, &["", "Y"])?[0];
+    let mp7 = mos(pk, z.p, End::Contact, End::SharedContact, (0, 0));
+    let mp7_g = cv.mos("MP7", &mp7, x0(c6, &mp7), pt - z.p, &["QB", "VPWR"])?[0];
+    let mp13 = mos(pk, z.p, End::SharedContact, End::Contact, (0, 0));
+    let mp13_g = cv.mos("MP13", &mp13, x0(c6q, &mp13), pt - z.p, &["", "p1"])?[0];
+    let mp10 = mos(pk, z.p_out, End::Contact, End::Contact, (0, 0));
+    let mp10_g = cv.mos("MP10", &mp10, x0(c7, &mp10), pt - z.p_out, &["VPWR", "Q"])?[0];
 
-    // stage 2: Y precharged while CLK is low, Y = !X while it is high
-    let h = half_gap(b2 - b1);
-    let mn6 = mos(nk, z.n, End::Contact, End::Shared, (0, h));
-    let g = cv.mos("MN6", &mn6, b1 - edge_diff, nb, &["VGND"])?;
-    let mn6_g = g[0];
-    let mn5 = mos(nk, z.n, End::Shared, End::Contact, (h, clear));
-    let g = cv.mos("MN5", &mn5, b1 - edge_diff + mn6.length(), nb, &["", "Y"])?;
-    let mn5_g = g[0];
-    let mp4 = mos(pk, z.p, End::Contact, End::Contact, (0, clear));
-    let g = cv.mos("MP4", &mp4, b2 - edge_diff, pt - z.p, &["VPWR", "Y"])?;
-    let mp4_g = g[0];
+    // n row: X | MN3 | VGND,  Y | MN5 | n2 | MN6 | VGND,  QB | MN8 | n3 | MN9 | VGND,  VGND | MN11 | Q;
+    // n2 is drawn longer, so MN6 stands under MP4 across the p1 contact above
+    let stretch = (contacted - shared) / 2;
+    let mn3 = mos(nk, z.n, End::Contact, End::Contact, (0, 0));
+    let mn3_g = cv.mos("MN3", &mn3, x0(c1, &mn3), nb, &["X", "VGND"])?[0];
+    let mn5 = mos(nk, z.n, End::Contact, End::Shared, (0, stretch));
+    let mn5_g = cv.mos("MN5", &mn5, x0(c3, &mn5), nb, &["Y"])?[0];
+    let mn6 = mos(nk, z.n, End::Shared, End::Contact, (stretch, 0));
+    let mn6_g = cv.mos("MN6", &mn6, x0(c4, &mn6), nb, &["", "VGND"])?[0];
+    let mn8 = mos(nk, z.n, End::Contact, End::Shared, (0, 0));
+    let mn8_g = cv.mos("MN8", &mn8, x0(c5, &mn8), nb, &["QB"])?[0];
+    let mn9 = mos(nk, z.n, End::Shared, End::Contact, (0, 0));
+    let mn9_g = cv.mos("MN9", &mn9, x0(c6, &mn9), nb, &["", "VGND"])?[0];
+    let mn11 = mos(nk, z.n_out, End::Contact, End::Contact, (0, 0));
+    let mn11_g = cv.mos("MN11", &mn11, x0(c7, &mn11), row::NDIFF_Y0, &["VGND", "Q"])?[0];
 
-    // stage 3: QB = !Y while CLK is high
-    let h = half_gap(c2 - c1);
-    let mn9 = mos(nk, z.n, End::Contact, End::Shared, (0, h));
-    let g = cv.mos("MN9", &mn9, c1 - edge_diff, nb, &["VGND"])?;
-    let mn9_g = g[0];
-    let mn8 = mos(nk, z.n, End::Shared, End::Contact, (h, 0));
-    let g = cv.mos("MN8", &mn8, c1 - edge_diff + mn9.length(), nb, &["", "QB"])?;
-    let mn8_g = g[0];
-    let mp7 = mos(pk, z.p, End::Contact, End::Contact, (0, clear));
-    let g = cv.mos("MP7", &mp7, c1 - edge_diff, pt - z.p, &["VPWR", "QB"])?;
-    let mp7_g = g[0];
-
-    // output inverter
-    let mn11 = mos(nk, z.n_out, End::Contact, End::Contact, (0, clear));
-    let g = cv.mos("MN11", &mn11, e1 - edge_diff, nb, &["VGND", "Q"])?;
-    let mn11_g = g[0];
-    let mp10 = mos(pk, z.p_out, End::Contact, End::Contact, (0, clear));
-    let g = cv.mos("MP10", &mp10, e1 - edge_diff, pt - z.p_out, &["VPWR", "Q"])?;
-    let mp10_g = g[0];
-
-    // gates joined across the channel, and the N-only and P-only gates run to their pads
-    let span = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
-    let up_to = |n: Rect, y: i64| Rect::new(n.x0, n.y1, n.x1, y);
-    let down_to = |p: Rect, y: i64| Rect::new(p.x0, y, p.x1, p.y0);
-    cv.poly(span(mn3_g, mp1_g));
-    cv.poly(span(mn9_g, mp7_g));
-    cv.poly(span(mn11_g, mp10_g));
-    cv.poly(up_to(mn6_g, high.1));
-    cv.poly(up_to(mn5_g, mid.1));
-    cv.poly(up_to(mn8_g, high.1));
-    cv.poly(down_to(mp2_g, high.0));
-    cv.poly(down_to(mp4_g, high.0));
-
-    // poly contacts
-    let at = |x: (i64, i64), y: (i64, i64)| Rect::new(x.0, y.0, x.1, y.1);
-    let d_lic = at(off_left(a1), mid);
-    cv.poly_contact("D", d_lic, true, false);
-    let x_lic = at(off_left(b2), mid);
-    cv.poly_contact("X", x_lic, true, false);
-    let y_lic = at(off_left(c1), mid);
-    cv.poly_contact("Y", y_lic, true, false);
-    let qb_lic = at(off_left(e1), mid);
-    cv.poly_contact("QB", qb_lic, true, false);
-    let clk_a2 = at(off_left(a2), high);
-    cv.poly_contact("CLK", clk_a2, false, false);
-    let clk_b1 = at(off_left(b1), high);
-    cv.poly_contact("CLK", clk_b1, false, false);
-    let clk_b3 = at(off_left(b2), high);
-    cv.poly_contact("CLK", clk_b3, false, false);
-    let clk_c2 = at((c2 - licon / 2, c2 + licon / 2), high);
-    cv.poly_contact("CLK", clk_c2, false, false);
-
-    // li1: drains up or down to the tracks, and the tracks to the next stage's pad
-    let track = |x0: i64, x1: i64| Rect::new(x0, mid.0, x1, mid.1);
-    let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx + licon / 2, y1);
-    let n_li = nb + (z.n - licon) / 2 - rule("li.5");
-    let p_li = pt - z.p + (z.p - licon) / 2 + licon + rule("li.5");
-
-    let nx = a1 + ct + clear;
-    let px = a2 + ct + clear;
-    cv.li("X", column(nx, n_li, mid.1));
-    cv.li("X", column(px, mid.0, p_li));
-    cv.li("X", track(nx - licon / 2, x_lic.x1));
-
-    let yx = b2 + ct + clear;
-    cv.li("Y", column(yx, n_li, p_li));
-    cv.li("Y", track(yx - licon / 2, y_lic.x1));
-
-    let qp = c1 + ct + clear;
-    let qn = c2 + ct;
-    cv.li("QB", column(qp, mid.0, p_li));
-    cv.li("QB", column(qn, n_li, mid.1));
-    cv.li("QB", track(qp - licon / 2, qb_lic.x1));
-
-    let qx = e1 + ct + clear;
-    let q_col = column(qx, n_li, p_li);
-    cv.li("Q", q_col);
-
-    // supply contacts to the rails
-    for (net, x, y0, y1) in [
-        ("VGND", a1 - ct, 0, n_li + licon),
-        ("VGND", b1 - ct, 0, n_li + licon),
-        ("VGND", c1 - ct, 0, n_li + licon),
-        ("VGND", e1 - ct, 0, n_li + licon),
-        ("VPWR", a1 - ct, p_li - licon, row::HEIGHT),
-        ("VPWR", b2 - ct, p_li - licon, row::HEIGHT),
-        ("VPWR", c1 - ct, p_li - licon, row::HEIGHT),
-        ("VPWR", e1 - ct, pt - z.p_out, row::HEIGHT),
-    ] {
-        cv.li(net, column(x, y0, y1));
+    // gates joined across the channel
+    let across = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
+    for (n, p) in [(mn3_g, mp1_g), (mn5_g, mp12_g), (mn6_g, mp4_g), (mn9_g, mp7_g), (mn11_g, mp10_g)] {
+        cv.poly(across(n, p));
     }
 
-    // CLK: li stubs with mcon, joined on met1
-    let cut = |x0: i64| Rect::new(x0, high.0, x0 + licon, high.1);
-    let a2_cut = cut(clk_a2.x0 - licon);
-    cv.li("CLK", Rect::new(a2_cut.x0, high.0, clk_a2.x1, high.1));
-    cv.mcon("CLK", a2_cut);
-    cv.li("CLK", Rect::new(clk_b1.x0, high.0, clk_b3.x1, high.1));
-    let b_cut = cut((clk_b1.x1 + clk_b3.x0 - licon) / 2 / 5 * 5);
-    cv.mcon("CLK", b_cut);
-    let c2_cut = cut(clk_c2.x1);
-    cv.li("CLK", Rect::new(clk_c2.x0, high.0, c2_cut.x1, high.1));
-    cv.mcon("CLK", c2_cut);
-    let m1_pad = |r: Rect| r.grow_xy(rule("m1.5"), rule("m1.4"));
-    cv.met1("CLK", m1_pad(a2_cut).union(&m1_pad(c2_cut)));
+    // contact rows: l1 under the pfets by the p+ clearance, l2 and l3 each a li space lower
+    let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
+    let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
+    let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
+    let cut = |cx: i64, row: (i64, i64)| Rect::new(cx - licon / 2, row.0, cx - licon / 2 + licon, row.1);
+    let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
+    let n_li = (nb + (z.n - licon) / 2 - li_pad, nb + (z.n + licon) / 2 + li_pad);
+    let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
 
-    // pins
-    let d_pad = Rect::new(d_lic.x0, d_lic.y0 - rule("li.5"), d_lic.x1, d_lic.y1 + rule("li.5"));
-    cv.reach_grid("D", d_pad, false);
-    let q_mid = Rect::new(q_col.x0, mid.0, q_col.x1, mid.1);
-    cv.reach_grid("Q", q_mid, true);
-    let b3_pad = Rect::new(clk_b3.x0, clk_b3.y0 - rule("li.5"), clk_b3.x1, clk_b3.y1 + rule("li.5"));
-    cv.reach_grid("CLK", b3_pad, true);
+    // D: pad left of its gate, so its poly keeps poly.2 from MP2's gate
+    let d_x1 = c2 - l / 2 - rule("poly.2") - e;
+    let d_lic = Rect::new(d_x1 - licon, l1.0, d_x1, l1.1);
+    cv.poly_contact("D", d_lic, false, true);
+    let d_li = Rect::new(row::PIN_X0 - 25, d_lic.y0, d_lic.x1, d_lic.y1 + ea);
+    cv.li("D", d_li);
+
+    // X: drains up and down to l2, then along l2 to its pad
+    let x_lic = cut(c3, l2);
+    cv.poly_contact("X", x_lic, false, true);
+    cv.li("X", column(c1 - ct, n_li.0, l2.1));
+    cv.li("X", column(c2 + ct, l2.0, p_li.1));
+    cv.li("X", Rect::new(c1 - ct - licon / 2, l2.0, x_lic.x0, l2.1));
+
+    // Y: drains to l3, then along l3 to its pad, pulled right of MN9's gate clear of MN8's
+    let y_shift = licon / 2 + e - l / 2;
+    let y_lic = cut(c6 + y_shift, l3);
+    cv.poly_contact("Y", y_lic, false, true);
+    cv.li("Y", column(c3 - ct, n_li.0, l3.1));
+    cv.li("Y", column(c4 + ct, l3.0, p_li.1));
+    cv.li("Y", Rect::new(c3 - ct - licon / 2, l3.0, y_lic.x0 - li_pad, l3.1));
+
+    // QB: the p drain down to l1, along l1 through MP13's pad, down to l3 and along to MP10's pad;
+    // the n drain joins on met1
+    let q13_lic = cut(c6q, l1);
+    cv.poly(Rect::new(mp13_g.x0, q13_lic.y0, mp13_g.x1, mp13_g.y0));
+    cv.poly_contact("QB", q13_lic, false, true);
+    let drop = c7 - ct - licon - li_space;
+    let q10_x1 = c7 + ct - licon / 2 - li_space;
+    let q10_lic = Rect::new(q10_x1 - licon, l3.0, q10_x1, l3.1);
+    cv.poly_contact("QB", q10_lic, false, false);
+    cv.poly(Rect::new(q10_lic.x0 - e, q10_lic.y0 - ea, mn11_g.x1, q10_lic.y1 + ea));
+    cv.li("QB", column(c6 - ct, l1.0, p_li.1));
+    cv.li("QB", Rect::new(c6 - ct - licon / 2, l1.0, drop + licon / 2, l1.1));
+    cv.li("QB", column(drop, l3.0, l1.1));
+    cv.li("QB", Rect::new(drop - licon / 2, l3.0, q10_lic.x1, l3.1));
+    let qb_y0 = row::RAIL_MET1_HALF + m1_space + rule("m1.4");
+    let qb_n = column(c5 - ct, qb_y0, qb_y0 + licon);
+    cv.mcon("QB", qb_n);
+    let qb_p = cut(c6 - ct, l1);
+    cv.mcon("QB", qb_p);
+    let up = Rect::new(qb_p.x0 - rule("m1.4"), qb_n.y0 - rule("m1.4"), qb_p.x1 + rule("m1.4"), qb_p.y1 + rule("m1.4"));
+    cv.met1("QB", up);
+    cv.met1("QB", Rect::new(qb_n.x0 - rule("m1.5"), qb_n.y0 - rule("m1.4"), up.x1, qb_n.y1 + rule("m1.4")));
+
+    // CLK: MP2's gate down to a pad at l3; MP4, MN6 and MN8 on a bridge at l2 with its pad right of
+    // MP4's drain; the two pads joined on met1
+    // the pad keeps to the right of MP2's gate, clear of MP1's
+    let c2_lic = Rect::new(mp2_g.x0 + e, l3.0, mp2_g.x0 + e + licon, l3.1);
+    cv.poly(Rect::new(mp2_g.x0, c2_lic.y0, mp2_g.x1, mp2_g.y0));
+    cv.poly_contact("CLK", c2_lic, false, true);
+    let bridge = Rect::new(mn6_g.x0, l2.0 - e, mn8_g.x1, l2.1 + e);
+    cv.poly(bridge);
+    cv.poly(Rect::new(mn8_g.x0, mn8_g.y1, mn8_g.x1, bridge.y1));
+    let clk_lic = cut(c4 + ct + licon / 2 + li_space + li_pad + licon / 2, l2);
+    cv.poly_contact("CLK", clk_lic, true, true);
+    let clk_pin = Rect::new(clk_lic.x0 - li_pad, l2.0, clk_lic.x1 + li_pad, row::PIN_Y0 + 4 * row::PIN_DY + 30);
+    cv.li("CLK", clk_pin);
+    cv.mcon("CLK", c2_lic);
+    cv.mcon("CLK", clk_lic);
+    let m1 = |r: Rect| r.grow_xy(rule("m1.5"), rule("m1.4"));
+    let m1w = rule("m1.1");
+    // the met1 runs at l1, clear of the X and Y tracks below
+    let track = Rect::new(c2_lic.cx() - m1w / 2, l1.0 + (licon - m1w) / 2, clk_lic.cx() + m1w / 2, l1.0 + (licon - m1w) / 2 + m1w);
+    cv.met1("CLK", track);
+    cv.met1("CLK", Rect::new(track.x0, m1(c2_lic).y0, track.x0 + m1w, track.y1));
+    cv.met1("CLK", Rect::new(track.x1 - m1w, m1(clk_lic).y0, track.x1, track.y1));
+
+    // p1: the two contacts joined on met1 under the VPWR rail
+    let p1_top = row::HEIGHT - row::RAIL_MET1_HALF - m1_space - rule("m1.4");
+    let p1_a = Rect::new(c3 + ct - licon / 2, p1_top - licon, c3 + ct + licon / 2, p1_top);
+    let p1_b = Rect::new(c6q + ct - licon / 2, p1_top - licon, c6q + ct + licon / 2, p1_top);
+    cv.mcon("p1", p1_a);
+    cv.mcon("p1", p1_b);
+    cv.met1("p1", Rect::new(m1(p1_a).x0, m1(p1_a).y0, m1(p1_b).x1, m1(p1_b).y1));
+
+    // Q: both drains on one column, widened to a pin-grid column
+    let q_col = column(c7 + ct, row::NDIFF_Y0 + (z.n_out - licon) / 2 - li_pad, pt - z.p_out / 2 + licon + rule("licon.2") / 2 + li_pad);
+    cv.li("Q", q_col);
+    let q_y = row::PIN_Y0 + 3 * row::PIN_DY;
+    cv.reach_grid("Q", column(c7 + ct, q_y - licon / 2, q_y + licon / 2), true);
+
+    // supply contacts to the rails
+    for x in [c1 + ct, c4 + ct, c6 + ct, c7 - ct] {
+        cv.li("VGND", column(x, 0, n_li.1));
+    }
+    for x in [c1 - ct, c3 - ct, c6 + ct] {
+        cv.li("VPWR", column(x, p_li.0, row::HEIGHT));
+    }
+    cv.li("VPWR", column(c7 - ct, pt - z.p_out, row::HEIGHT));
 
     cv.frame();
     cv.npc()?;

@@ -95,6 +95,11 @@ impl Mos {
         }
     }
 
+    /// x of the first gate's left edge, from the diffusion's left edge
+    pub fn first_gate(&self) -> i64 {
+        Self::end_extension(self.left) + self.extra.0
+    }
+
     /// distance between neighbouring gate centres inside the device
     pub fn pitch(&self) -> i64 {
         self.l + Self::contacted_gap()
@@ -123,7 +128,7 @@ impl Mos {
         lay.add(Layer::Diff, diff);
 
         // gate left edges; an L that is no multiple of 10 nm has no centre on the grid
-        let x_first = Self::end_extension(self.left) + self.extra.0;
+        let x_first = self.first_gate();
         let gates: Vec<i64> = (0..self.fingers).map(|i| x_first + i as i64 * self.pitch()).collect();
         let ext = rule("poly.8");
         for (i, gx) in gates.iter().enumerate() {

@@ -109,16 +109,24 @@ mod tests {
     }
 
     #[test]
-    fn a_signal_strap_is_part_of_its_pin_and_no_obstruction() {
+    fn a_signal_strap_is_part_of_its_pin_and_inner_met1_is_obstruction() {
         let cell = cells::build("ob_tspcff_1").unwrap();
         let lef = super::write(&cell.layout, &cell.topology).unwrap();
-        let strap: Vec<Rect> = cell.layout.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some("CLK")).map(|s| s.rect).collect();
-        assert!(!strap.is_empty());
         let clk = section(&lef, "PIN CLK", "END CLK");
-        assert!(clk.contains("LAYER li1") && clk.contains("LAYER met1"), "{clk}");
         let obs = section(&lef, "  OBS", "END ob_tspcff_1");
-        assert!(!obs.contains("0.620 1.630 4.135 1.860"), "{obs}");
-        assert!(clk.contains("RECT 0.620 1.630 4.135 1.860"), "{clk}");
+        assert!(clk.contains("LAYER li1") && clk.contains("LAYER met1"), "{clk}");
+        let strap = super::merged(&cell.layout, Layer::Met1, |n| n == Some("CLK"));
+        assert!(!strap.is_empty());
+        for r in &strap {
+            let line = super::rect_line(r);
+            assert!(clk.contains(&line) && !obs.contains(&line), "{line}");
+        }
+        // met1 of inner nets stays an obstruction
+        let inner = super::merged(&cell.layout, Layer::Met1, |n| matches!(n, Some("QB") | Some("p1")));
+        assert!(!inner.is_empty());
+        for r in &inner {
+            assert!(obs.contains(&super::rect_line(r)), "{r:?}");
+        }
     }
 
     #[test]
