@@ -137,7 +137,7 @@ signoff/pending.
        each Liberty corner, writes them as min_pulse_width and counts their runs in the cell's budget.
      - pending: characteriser and Liberty (brief:min-pulse-width). For ob_tspcff_1 the case holds:
        the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
-       0.175 ns low phase, which no setup or hold value shows.
+       0.2 ns low phase (0.175 ns in the first drawing), which no setup or hold value shows.
    * - S3
      - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
        which it floats after D switches.
