@@ -42,7 +42,7 @@ signoff: cells
 	signoff run signoff/obrine.toml
 
 signoff-mag: cells
-	signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original
+	signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec
 
 signoff-pcells: pcells
 	signoff run signoff/pcells.toml

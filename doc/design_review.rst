@@ -93,8 +93,9 @@ signoff/pending.
      - One deck start per PCell instance, and a second whole run for the .mag view.
      - medium
      - One array cell a device, with every instance on labelled nets of its own. The .mag view runs
-       only drc, abutment, lvs, lef and original, under the name obrine-mag.
-     - ``signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original``, and
+       only drc, abutment, lvs, lef, original and the spec rows (the capture benches, about 20 s), under
+       the name obrine-mag.
+     - ``signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec``, and
        ``signoff run signoff/pcells.toml``: nine array cells of 2 to 36 instances, run whole by .ci/run
        as the stage pcells (doc/runs.md).
    * - R11

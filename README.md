@@ -16,7 +16,8 @@ On a fresh machine of the project's kind, two commands do all set-up and run the
 
 Other targets: `make views` copies the built LEF and CDL into lef/ and cdl/, `make extract` writes
 build/extracted/CELL.spice, `make signoff` and `make signoff-mag` run the sign-off of the GDS and
-.mag views, and `make signoff-pcells` that of the PCell sweep. `.ci/run` runs set-up, the library, the
+.mag views (the .mag view with its drawn checks and the capture rows), and `make signoff-pcells` that of
+the PCell sweep. `.ci/run` runs set-up, the library, the
 tests and the three sign-off runs, and prints signoff/pending and each stage's time.
 
 ## Sign-off
@@ -28,7 +29,7 @@ every failing item is on signoff/pending, the one list of what is not met or not
 | run | command |
 |---|---|
 | GDS view, every check | `signoff run signoff/obrine.toml` |
-| .mag view, drawn checks | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original` |
+| .mag view, drawn checks and the capture rows | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` |
 | PCell sweep (doc/pcells.md) | `signoff run signoff/pcells.toml` |
 
 signoff/obrine.limits.toml is a locked copy of the specification's limits and is never edited here.

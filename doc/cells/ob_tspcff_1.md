@@ -153,8 +153,9 @@ the same clock up to 53.05 ns:
 | Q at 1 and D falling to 0, then CLK low from 54.05 ns for 1 us | 1054.05 ns | 1 at 1053.75 ns and over the whole low phase, 0 at 1055.55 ns |
 
 Its figure capture_long_errors counts the wrong samples. signoff runs both decks as the benches capture
-and capture_long of signoff/obrine.toml on its own extraction, with the spec rows capture_errors and
-capture_long_errors at most 0 at tt_025C_1v80, ss_100C_1v80 and ff_125C_1v80. These rows stand in for
+and capture_long of signoff/obrine.toml on its own extraction of the GDS view and of the .mag view, with
+the spec rows capture_errors and capture_long_errors at most 0 at tt_025C_1v80, ss_100C_1v80 and
+ff_125C_1v80. These rows stand in for
 the logic check until the Verilog model exists.
 
 benches/run_capture.sh builds a top deck with the combined sky130 models at the given corner (.temp 25
