@@ -9,20 +9,18 @@ over the 20 whole cycles of each pattern, which start and end 2.5 ns after a fal
 pattern is taken as cyclic, so its last bit meets its first inside the window.
 """
 import argparse
-import os
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-VDD = 1.8
+import flop_deck
+from flop_deck import TEMP, VDD
+
 PERIOD = 10e-9
 RAMP = 100e-12
 WARM = 2
-TEMP = {"tt": 25, "ss": 100, "ff": 125}
 
 # fixed data patterns: bit k is D during cycle k, set 2 ns after the falling edge
 PATTERNS = {
@@ -53,38 +51,22 @@ def pwl_d(bits):
 
 def deck(netlist, cell, corner, bits, out):
     n = WARM + len(bits) + 1
-    return f"""{cell} energy, {corner}
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-.temp {TEMP[corner]}
-.include {netlist}
-vpwr VPWR 0 {VDD}
-vpb VPB 0 {VDD}
-vgnd VGND 0 0
-vnb VNB 0 0
-vclk CLK 0 PULSE(0 {VDD} {PERIOD / 2 - RAMP / 2:.4e} {RAMP} {RAMP} {PERIOD / 2 - RAMP:.4e} {PERIOD})
-vd D 0 PWL({pwl_d(bits)})
-xdut CLK D VGND VNB VPB VPWR Q {cell}
-cload Q 0 5f
-.options reltol=1e-4
-.control
-set num_threads=1
-tran 2p {n * PERIOD:.4e} 0 10p
-linearize i(vpwr) i(vpb) i(vclk) i(vd) v(Q)
-wrdata {out} i(vpwr) i(vpb) i(vclk) i(vd) v(Q)
-quit
-.endc
-.end
-"""
+    sources = (
+        f"vclk CLK 0 PULSE(0 {VDD} {PERIOD / 2 - RAMP / 2:.4e} {RAMP} {RAMP} {PERIOD / 2 - RAMP:.4e} {PERIOD})\n"
+        f"vd D 0 PWL({pwl_d(bits)})\n.options reltol=1e-4"
+    )
+    control = (
+        f"tran 2p {n * PERIOD:.4e} 0 10p\n"
+        "linearize i(vpwr) i(vpb) i(vclk) i(vd) v(Q)\n"
+        f"wrdata {out} i(vpwr) i(vpb) i(vclk) i(vd) v(Q)"
+    )
+    return flop_deck.deck(f"{cell} energy, {corner}", netlist, cell, corner, sources, control)
 
 
 def energy(netlist, cell, corner, bits, folder):
     folder = Path(folder)
     out = folder / "i.txt"
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "e.sp").write_text(deck(Path(netlist).resolve(), cell, corner, bits, out.name))
-    r = subprocess.run(["ngspice", "-b", "e.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    if r.returncode != 0 or re.search(r"^error|fatal|singular|timestep too small", r.stdout + r.stderr, re.I | re.M):
-        raise RuntimeError(f"ngspice failed in {folder}:\n{(r.stdout + r.stderr)[-1500:]}")
+    flop_deck.simulate(folder, deck(netlist, cell, corner, bits, out.name))
     data = np.loadtxt(out)
     t = data[:, 0]
     # wrdata writes a time column before every vector

@@ -9,20 +9,18 @@ edge) and stays on that side from 0.6 ns after the edge to the next edge. The se
 if its ends fail and pass, then halves it STEPS times.
 """
 import concurrent.futures
-import os
 import re
-import subprocess
 import sys
 import tempfile
-from pathlib import Path
 
-VDD = 1.8
+import flop_deck
+from flop_deck import VDD
+
 EDGE = 9e-9
 PERIOD = 2e-9
 RAMP = 100e-12
 STEPS = 8
 BRACKET = (-0.2e-9, 0.8e-9)
-TEMP = {"tt": 25, "ss": 100, "ff": 125}
 
 
 class SearchError(Exception):
@@ -49,42 +47,24 @@ def bisect(passes, lo, hi, steps):
 def deck(netlist, cell, corner, rising, offset):
     before, after = (0.0, VDD) if rising else (VDD, 0.0)
     t = EDGE - offset
-    return f"""{cell} setup point
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-.temp {TEMP[corner]}
-.include {netlist}
-vpwr VPWR 0 {VDD}
-vpb VPB 0 {VDD}
-vgnd VGND 0 0
-vnb VNB 0 0
-vclk CLK 0 PULSE(0 {VDD} {EDGE - 4 * PERIOD - RAMP / 2:.4e} {RAMP} {RAMP} {PERIOD / 2 - RAMP:.4e} {PERIOD})
-vd D 0 PWL(0 {before} {t - RAMP / 2:.5e} {before} {t + RAMP / 2:.5e} {after})
-xdut CLK D VGND VNB VPB VPWR Q {cell}
-cload Q 0 5f
-.control
-set num_threads=1
-tran 1p {EDGE + PERIOD:.4e} 0 5p
-meas tran tq when v(Q)={VDD / 2} {'rise' if rising else 'fall'}=1 from={EDGE - RAMP:.4e}
-meas tran qlow min v(Q) from={EDGE + 0.6e-9:.4e} to={EDGE + PERIOD - 0.1e-9:.4e}
-meas tran qhigh max v(Q) from={EDGE + 0.6e-9:.4e} to={EDGE + PERIOD - 0.1e-9:.4e}
-quit
-.endc
-.end
-"""
+    sources = (
+        f"vclk CLK 0 PULSE(0 {VDD} {EDGE - 4 * PERIOD - RAMP / 2:.4e} {RAMP} {RAMP} {PERIOD / 2 - RAMP:.4e} {PERIOD})\n"
+        f"vd D 0 PWL(0 {before} {t - RAMP / 2:.5e} {before} {t + RAMP / 2:.5e} {after})"
+    )
+    control = (
+        f"tran 1p {EDGE + PERIOD:.4e} 0 5p\n"
+        f"meas tran tq when v(Q)={VDD / 2} {'rise' if rising else 'fall'}=1 from={EDGE - RAMP:.4e}\n"
+        f"meas tran qlow min v(Q) from={EDGE + 0.6e-9:.4e} to={EDGE + PERIOD - 0.1e-9:.4e}\n"
+        f"meas tran qhigh max v(Q) from={EDGE + 0.6e-9:.4e} to={EDGE + PERIOD - 0.1e-9:.4e}"
+    )
+    return flop_deck.deck(f"{cell} setup point", netlist, cell, corner, sources, control)
 
 
 def run(netlist, cell, corner, rising, offset):
     """(CLK to Q in s or None, (least, greatest) Q from 0.6 ns after the edge to the next edge)"""
-    with tempfile.TemporaryDirectory() as d:
-        folder = Path(d)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (folder / "s.sp").write_text(deck(Path(netlist).resolve(), cell, corner, rising, offset))
-        r = subprocess.run(["ngspice", "-b", "s.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    out = r.stdout + r.stderr
     # a failed tq measure is a non-capture, and any other error voids the point
-    errors = [l for l in out.splitlines() if re.search(r"^error|fatal|singular|timestep too small", l, re.I) and "measure  tq" not in l]
-    if r.returncode != 0 or errors:
-        raise SearchError(f"ngspice failed:\n{out[-1200:]}")
+    with tempfile.TemporaryDirectory() as d:
+        out = flop_deck.simulate(d, deck(netlist, cell, corner, rising, offset), allowed=("measure  tq",))
     found = {k: re.search(rf"^{k}\s*=\s*(\S+)", out, re.M) for k in ("qlow", "qhigh")}
     if not all(found.values()):
         raise SearchError(f"no qlow or qhigh in:\n{out[-1200:]}")

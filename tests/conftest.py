@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -27,3 +28,12 @@ def pytest_collection_modifyitems(config, items):
     unknown = set(misses) - {f"{Path(i.fspath).name}::{i.name}" for i in items}
     if unknown and not config.getoption("-k") and not config.args[1:]:
         raise pytest.UsageError(f"signoff/pending lists test cases that do not exist: {sorted(unknown)}")
+
+
+@pytest.fixture(scope="session")
+def obrine():
+    binary = Path(os.environ.get("OBRINE", ROOT / "target/release/obrine"))
+    if not binary.is_file():
+        pytest.fail(f"{binary} is missing; run cargo build --release first")
+    return binary
+

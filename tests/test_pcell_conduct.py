@@ -125,12 +125,9 @@ def test_the_command_needs_signoff_variables(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
-    binary = Path(os.environ.get("OBRINE", ROOT / "target/release/obrine"))
-    if not binary.is_file():
-        pytest.fail(f"{binary} is missing; run cargo build --release first")
+def sweep(obrine, tmp_path_factory):
     out = tmp_path_factory.mktemp("sweep")
-    r = subprocess.run([binary, "sweep", ROOT / "tests/cases/pcell_sweep.txt", "--out", out], capture_output=True, text=True, timeout=300)
+    r = subprocess.run([obrine, "sweep", ROOT / "tests/cases/pcell_sweep.txt", "--out", out], capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stderr
     return out / "pcells"
 

@@ -19,10 +19,7 @@ def library_cells():
 
 
 @pytest.fixture(scope="module")
-def built_lef(tmp_path_factory):
-    obrine = Path(os.environ.get("OBRINE", ROOT / "target/release/obrine"))
-    if not obrine.is_file():
-        pytest.fail(f"{obrine} is missing; run cargo build --release first")
+def built_lef(obrine, tmp_path_factory):
     out = tmp_path_factory.mktemp("lef")
     r = subprocess.run([obrine, "build", "--out", out], capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stderr

@@ -24,14 +24,6 @@ def pdk_file(*parts):
 
 
 @pytest.fixture(scope="session")
-def obrine():
-    binary = Path(os.environ.get("OBRINE", ROOT / "target/release/obrine"))
-    if not binary.is_file():
-        pytest.fail(f"{binary} is missing; run cargo build --release first")
-    return binary
-
-
-@pytest.fixture(scope="session")
 def rules(obrine):
     result = subprocess.run([obrine, "rules"], capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, f"obrine rules failed: {result.stderr}"

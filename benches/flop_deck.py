@@ -1,0 +1,52 @@
+"""A flop's extracted netlist in a deck of its own, with the supplies, Q's 5 fF and one ngspice run."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+VDD = 1.8
+TEMP = {"tt": 25, "ss": 100, "ff": 125}
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def deck(title, netlist, cell, corner, sources, control):
+    """sources drive CLK and D; control is the body of the .control block"""
+    return f"""{title}
+.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
+.temp {TEMP[corner]}
+.include {Path(netlist).resolve()}
+vpwr VPWR 0 {VDD}
+vpb VPB 0 {VDD}
+vgnd VGND 0 0
+vnb VNB 0 0
+{sources}
+xdut CLK D VGND VNB VPB VPWR Q {cell}
+cload Q 0 5f
+.control
+set num_threads=1
+{control}
+quit
+.endc
+.end
+"""
+
+
+def simulate(folder, text, allowed=()):
+    """ngspice's output; an error line that names none of the allowed words voids the run"""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "top.sp").write_text(text)
+    r = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+    out = r.stdout + r.stderr
+    errors = [
+        line
+        for line in out.splitlines()
+        if re.search(r"^error|fatal|singular|timestep too small", line, re.I) and not any(a in line for a in allowed)
+    ]
+    if r.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed in {folder}:\n{out[-1500:]}")
+    return out
