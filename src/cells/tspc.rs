@@ -161,7 +161,9 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
     let d_x1 = c2 - l / 2 - rule("poly.2") - e;
     let d_lic = Rect::new(d_x1 - licon, l1.0, d_x1, l1.1);
     cv.poly_contact("D", d_lic, false, true);
-    let d_li = Rect::new(row::PIN_X0 - 25, d_lic.y0, d_lic.x1, d_lic.y1 + ea);
+    // a pin mark is ten grid steps square
+    let mark = 5 * rule("x.1b");
+    let d_li = Rect::new(row::PIN_X0 - mark, d_lic.y0, d_lic.x1, d_lic.y1 + ea);
     cv.li("D", d_li);
 
     // X: drains up and down to l2, then along l2 to its pad
@@ -202,9 +204,8 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
     cv.met1("QB", up);
     cv.met1("QB", Rect::new(qb_n.x0 - rule("m1.5"), qb_n.y0 - rule("m1.4"), up.x1, qb_n.y1 + rule("m1.4")));
 
-    // CLK: MP2's gate down to a pad at l3; MP4, MN6 and MN8 on a bridge at l2 with its pad right of
-    // MP4's drain; the two pads joined on met1
-    // the pad keeps to the right of MP2's gate, clear of MP1's
+    // CLK: MP2's gate down to a pad at l3, kept right of the gate clear of MP1's; MP4, MN6 and MN8 on a
+    // bridge at l2 with its pad right of MP4's drain; the two pads joined on met1
     let c2_lic = Rect::new(mp2_g.x0 + e, l3.0, mp2_g.x0 + e + licon, l3.1);
     cv.poly(Rect::new(mp2_g.x0, c2_lic.y0, mp2_g.x1, mp2_g.y0));
     cv.poly_contact("CLK", c2_lic, false, true);
@@ -213,7 +214,7 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
     cv.poly(Rect::new(mn8_g.x0, mn8_g.y1, mn8_g.x1, bridge.y1));
     let clk_lic = cut(c4 + ct + licon / 2 + li_space + li_pad + licon / 2, l2);
     cv.poly_contact("CLK", clk_lic, true, true);
-    let clk_pin = Rect::new(clk_lic.x0 - li_pad, l2.0, clk_lic.x1 + li_pad, row::PIN_Y0 + 4 * row::PIN_DY + 30);
+    let clk_pin = Rect::new(clk_lic.x0 - li_pad, l2.0, clk_lic.x1 + li_pad, row::PIN_Y0 + 4 * row::PIN_DY + mark);
     cv.li("CLK", clk_pin);
     cv.mcon("CLK", c2_lic);
     cv.mcon("CLK", clk_lic);
