@@ -40,3 +40,20 @@ The GDS run ended SIGNOFF OPEN as at 42ff257, and lock passed against the copy o
 run ended SIGNOFF OPEN with drc, lvs, pex and lock passed and the four _limit conduct rows open, each on
 signoff/pending (doc/pcells.md).
 
+## Commit 0e7f3c6
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome6 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 5 | 0 |
+| library | `cargo build --release --locked`, `obrine build`, `obrine sweep tests/cases/pcell_sweep.txt` | 18 | 0 |
+| tests | `cargo test`, pytest (34 passed, 2 listed misses) | 63 | 0 |
+| signoff | `signoff run signoff/obrine.toml` | 23 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 19 | 0 |
+| pcells | `signoff run signoff/pcells.toml` | 269 | 0 |
+| total | wall clock | 397 | 0 |
+
+The GDS run ended SIGNOFF OPEN with the capture and capture_long rows passed at all three corners, and
+the .mag run passed its drawn checks and both rows. The pcells run ended SIGNOFF OPEN as at 590ccf1.
+
