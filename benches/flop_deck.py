@@ -13,6 +13,40 @@ class SimulationError(RuntimeError):
     pass
 
 
+# inputs that a flop bench holds inactive
+HELD = {"RESET_B": "VPWR", "SET_B": "VPWR"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def ports(netlist, cell):
+    """the cell's ports in the order of its .subckt line"""
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise NetlistError(f"{netlist} has no .subckt {cell}")
+
+
+def instance(netlist, cell):
+    """xdut with CLK, D, Q and the supplies on their nets and every other input held inactive"""
+    known = {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}
+    nets = []
+    for p in ports(netlist, cell):
+        if p in known:
+            nets.append(p)
+        elif p in HELD:
+            nets.append(HELD[p])
+        else:
+            raise NetlistError(f"{cell} port {p} has no net in a flop bench")
+    missing = known - set(nets)
+    if missing:
+        raise NetlistError(f"{cell} lacks {', '.join(sorted(missing))}")
+    return f"xdut {' '.join(nets)} {cell}"
+
+
 def deck(title, netlist, cell, corner, sources, control):
     """sources drive CLK and D; control is the body of the .control block"""
     return f"""{title}
@@ -24,7 +58,7 @@ vpb VPB 0 {VDD}
 vgnd VGND 0 0
 vnb VNB 0 0
 {sources}
-xdut CLK D VGND VNB VPB VPWR Q {cell}
+{instance(netlist, cell)}
 cload Q 0 5f
 .control
 set num_threads=1

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import energy_scratch  # noqa: E402
+import flop_deck  # noqa: E402
 import setup_scratch  # noqa: E402
 
 # setup search
@@ -87,5 +88,36 @@ def test_a_capacitor_takes_c_v_squared_per_rising_edge(capacitor_cell, tmp_path)
 
 
 def test_energy_of_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice failed"):
+    with pytest.raises(FileNotFoundError, match="nokit.spice"):
         energy_scratch.energy(tmp_path / "nokit.spice", "capcell", "tt", "01" * 10, tmp_path)
+
+
+def test_energy_of_a_netlist_that_ngspice_refuses_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt capcell CLK D VGND VNB VPB VPWR Q\nc1 CLK VGND\n.ends\n")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        energy_scratch.energy(path, "capcell", "tt", "01" * 10, tmp_path)
+
+
+# the flop instance
+
+def netlist(tmp_path, subckt):
+    path = tmp_path / "cell.spice"
+    path.write_text(f"* cell\n.subckt {subckt}\nX0 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    return path
+
+
+def test_the_instance_keeps_the_port_order_and_holds_reset_b_high(tmp_path):
+    path = netlist(tmp_path, "ob_x CLK D RESET_B VGND VNB VPB VPWR Q")
+    assert flop_deck.instance(path, "ob_x") == "xdut CLK D VPWR VGND VNB VPB VPWR Q ob_x"
+    path = netlist(tmp_path, "ob_y D CLK VGND VNB VPB VPWR Q")
+    assert flop_deck.instance(path, "ob_y") == "xdut D CLK VGND VNB VPB VPWR Q ob_y"
+
+
+def test_an_unknown_port_a_missing_pin_or_cell_is_refused(tmp_path):
+    with pytest.raises(flop_deck.NetlistError, match="SCE"):
+        flop_deck.instance(netlist(tmp_path, "ob_x CLK D SCE VGND VNB VPB VPWR Q"), "ob_x")
+    with pytest.raises(flop_deck.NetlistError, match="Q"):
+        flop_deck.instance(netlist(tmp_path, "ob_x CLK D VGND VNB VPB VPWR"), "ob_x")
+    with pytest.raises(flop_deck.NetlistError, match="no .subckt"):
+        flop_deck.instance(netlist(tmp_path, "ob_x CLK D VGND VNB VPB VPWR Q"), "nokit")
