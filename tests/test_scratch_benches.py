@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import energy_scratch  # noqa: E402
+import energy_split  # noqa: E402
 import flop_deck  # noqa: E402
 import setup_scratch  # noqa: E402
 
@@ -121,3 +122,40 @@ def test_an_unknown_port_a_missing_pin_or_cell_is_refused(tmp_path):
         flop_deck.instance(netlist(tmp_path, "ob_x CLK D VGND VNB VPB VPWR"), "ob_x")
     with pytest.raises(flop_deck.NetlistError, match="no .subckt"):
         flop_deck.instance(netlist(tmp_path, "ob_x CLK D VGND VNB VPB VPWR Q"), "nokit")
+
+
+# the VPWR split
+
+def test_each_pfet_on_vpwr_gets_a_sense_source_on_that_side():
+    text = (".subckt ob_x CLK D VGND VNB VPB VPWR Q\n"
+            "X0 q m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+            "X1 VPWR d db VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+            "X2 q m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "X3 a b f1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+            ".ends\n")
+    out, sensors = energy_split.sensed(text, "ob_x")
+    assert sensors == [("vsense0", "q", "m"), ("vsense1", "db", "d")]
+    lines = out.splitlines()
+    assert lines[1].split()[:4] == ["X0", "q", "m", "sense0"]
+    assert lines[2].split()[:4] == ["X1", "sense1", "d", "db"]
+    assert lines[3].split()[:4] == ["X2", "q", "m", "VGND"]
+    assert lines[4].split()[:4] == ["X3", "a", "b", "f1"]
+    assert "vsense0 VPWR sense0 0" in lines and "vsense1 VPWR sense1 0" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_a_cell_without_a_pfet_on_vpwr_cannot_be_split():
+    with pytest.raises(energy_split.SplitError, match="no pfet"):
+        energy_split.sensed(".subckt ob_x A VGND VPWR\nX0 a b VGND VNB sky130_fd_pr__nfet_01v8\n.ends\n", "ob_x")
+    with pytest.raises(energy_split.SplitError, match="no pfet"):
+        energy_split.sensed(".subckt ob_y A VGND VPWR\nX0 a b VPWR VPB sky130_fd_pr__pfet_01v8_hvt\n.ends\n", "nokit")
+
+
+def test_the_split_adds_up_to_the_scratch_bench_supply_energy(tmp_path):
+    bits = energy_scratch.PATTERNS["0.5"]
+    total, booked = energy_split.split(ROOT / "cdl" / "ob_tspcff_1.cdl", "ob_tspcff_1", "tt", bits, tmp_path / "a")
+    (tmp_path / "b").mkdir()
+    plain = energy_scratch.energy(ROOT / "cdl" / "ob_tspcff_1.cdl", "ob_tspcff_1", "tt", bits, tmp_path / "b")
+    assert total == pytest.approx(plain["vpwr_fj"], rel=0.01)
+    assert sum(e for e, _ in booked.values()) == pytest.approx(total, rel=0.01)
+    assert booked["q"][1] == {"qb"}
