@@ -67,13 +67,14 @@ impl std::fmt::Display for BuildError {
 }
 
 pub fn names() -> Vec<&'static str> {
-    vec!["ob_tspcff_1"]
+    vec!["ob_tspcff_1", "ob_tspcffrn_1"]
 }
 
 /// draws the cell and runs the internal check over it
 pub fn build(name: &str) -> Result<Cell, BuildError> {
     let cell = match name {
         "ob_tspcff_1" => tspc::ob_tspcff_1()?,
+        "ob_tspcffrn_1" => tspc::ob_tspcffrn_1()?,
         _ => return Err(BuildError::UnknownCell(name.to_string())),
     };
     verify(cell)
@@ -363,5 +364,13 @@ mod tests {
         assert_eq!(c.topology.gates_on("CLK").len(), 4);
         let b = c.layout.bbox.unwrap();
         assert!(b.width() * b.height() <= 20_019_200, "area goal");
+    }
+
+    #[test]
+    fn tspc_reset_counts() {
+        let c = build("ob_tspcffrn_1").unwrap();
+        assert_eq!(c.topology.devices.len(), 17);
+        assert_eq!(c.topology.gates_on("CLK").len(), 4);
+        assert_eq!(c.topology.gates_on("RESET_B").len(), 4);
     }
 }
