@@ -1,4 +1,4 @@
-"""A flop's extracted netlist in a deck of its own, with the supplies, Q's 5 fF and one ngspice run."""
+"""A flop's netlist in a deck of its own with Q's 5 fF, one ngspice run, and the searches' bisection."""
 import os
 import re
 import subprocess
@@ -11,6 +11,27 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 class SimulationError(RuntimeError):
     pass
+
+
+class SearchError(Exception):
+    pass
+
+
+def bisect(passes, lo, hi, steps):
+    """least passing value to within (hi - lo) / 2**steps; lo must fail and hi pass"""
+    if steps < 1:
+        raise SearchError("at least one step")
+    if passes(lo):
+        raise SearchError(f"the bracket's low end {lo:.4g} passes, so it does not hold the edge")
+    if not passes(hi):
+        raise SearchError(f"the bracket's high end {hi:.4g} fails, so it does not hold the edge")
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
 
 
 def deck(title, netlist, cell, corner, sources, control):

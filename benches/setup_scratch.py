@@ -14,34 +14,13 @@ import sys
 import tempfile
 
 import flop_deck
-from flop_deck import VDD
+from flop_deck import VDD, SearchError, bisect
 
 EDGE = 9e-9
 PERIOD = 2e-9
 RAMP = 100e-12
 STEPS = 8
 BRACKET = (-0.2e-9, 0.8e-9)
-
-
-class SearchError(Exception):
-    pass
-
-
-def bisect(passes, lo, hi, steps):
-    """least passing offset to within (hi - lo) / 2**steps; lo must fail and hi pass"""
-    if steps < 1:
-        raise SearchError("at least one step")
-    if passes(lo):
-        raise SearchError(f"the bracket's low end {lo:.4g} passes, so it does not hold the edge")
-    if not passes(hi):
-        raise SearchError(f"the bracket's high end {hi:.4g} fails, so it does not hold the edge")
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return hi
 
 
 def deck(netlist, cell, corner, rising, offset):

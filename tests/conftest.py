@@ -37,3 +37,27 @@ def obrine():
         pytest.fail(f"{binary} is missing; run cargo build --release first")
     return binary
 
+
+@pytest.fixture(scope="session")
+def header(tmp_path_factory):
+    """the models at tt, 25 C and vdd 1.8 V"""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    combined = Path(pdk, "sky130A", "libs.tech", "combined")
+    lib = combined / "sky130.lib.spice"
+    if not lib.is_file():
+        pytest.fail(f"{lib} is missing")
+    # the tt section written out, as signoff's header has it: ngspice takes 5 s a deck to find it by .lib
+    section, inside = [], False
+    for line in lib.read_text().splitlines():
+        words = line.split()
+        if words[:2] in ([".lib", "tt"], [".endl", "tt"]):
+            inside = words[0] == ".lib"
+        elif inside:
+            section.append(f".include {combined / words[1]}" if words[:1] == [".include"] else line)
+    if not section:
+        pytest.fail(f"{lib} has no tt section")
+    path = tmp_path_factory.mktemp("header") / "header.spice"
+    path.write_text("* tt\n" + "\n".join(section) + "\n.temp 25\n.param vdd=1.8\n")
+    return path

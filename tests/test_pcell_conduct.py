@@ -19,19 +19,6 @@ Xp p_d p_g p_s p_b sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 m=2
 """
 
 
-@pytest.fixture(scope="module")
-def header(tmp_path_factory):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        pytest.fail("PDK_ROOT is not set")
-    lib = Path(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    if not lib.is_file():
-        pytest.fail(f"{lib} is missing")
-    path = tmp_path_factory.mktemp("header") / "header.spice"
-    path.write_text(f"* tt\n.lib {lib} tt\n.temp 25\n.param vdd=1.8\n")
-    return path
-
-
 def files(tmp_path, schematic, netlist):
     s = tmp_path / "arr.cdl"
     n = tmp_path / "arr.spice"

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import energy_scratch  # noqa: E402
+import ob_plff_1_clk_high  # noqa: E402
 import setup_scratch  # noqa: E402
 
 # setup search
@@ -44,6 +45,18 @@ def test_a_capture_just_past_110_percent_fails():
     assert not setup_scratch.judge(settled, (150e-12, (0.8, 1.8)), rising=True)
     assert not setup_scratch.judge(settled, (150e-12, high), rising=False)
     assert not setup_scratch.judge(settled, (None, high), rising=True)
+
+
+# shortest CLK high of ob_plff_1
+
+def test_a_write_needs_one_crossing_within_110_percent():
+    edge, settled = ob_plff_1_clk_high.EDGE, 300e-12
+    writes = ob_plff_1_clk_high.writes
+    assert writes(settled, [edge + 330e-12])
+    assert not writes(settled, [edge + 330.1e-12])
+    # back across VDD/2 before the next edge, or no crossing at all
+    assert not writes(settled, [edge + 200e-12, edge + 900e-12])
+    assert not writes(settled, [])
 
 
 # energy
