@@ -141,7 +141,7 @@ def measured(output, name):
 def cell_deck(header, netlist, cell, value, vdd):
     """the latch starts at the other value, which D holds over two edges that bring the delay chain to
     its clocked state; D then moves, and the pulse fires at the third edge"""
-    low, mid, high = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    low, mid = 0.1 * vdd, 0.5 * vdd
     before, after = (0, vdd) if value else (vdd, 0)
     td = f"td={EDGE:.4e}"
     return "\n".join([
@@ -158,8 +158,8 @@ def cell_deck(header, netlist, cell, value, vdd):
         "set num_threads=1",
         f"tran 1p {CELL_END:.4e} 0 5p",
         f"meas tran width trig v(xdut.p) val={mid} {td} rise=1 targ v(xdut.p) val={mid} {td} fall=1",
-        f"meas tran rise trig v(xdut.p) val={low} {td} rise=1 targ v(xdut.p) val={high} {td} rise=1",
-        f"meas tran fall trig v(xdut.p) val={high} {td} fall=1 targ v(xdut.p) val={low} {td} fall=1",
+        f"meas tran rise trig v(xdut.p) val={low} {td} rise=1 targ v(xdut.p) val={mid} {td} rise=1",
+        f"meas tran fall trig v(xdut.p) val={mid} {td} fall=1 targ v(xdut.p) val={low} {td} fall=1",
         "quit",
         ".endc",
         ".end",
@@ -186,8 +186,8 @@ def cell_pulse(header, netlist, cell, value, vdd, folder):
 
 
 def write_deck(header, latch, name, value, width, rise, fall, vdd):
-    """rise and fall are P's 10-90% slews; the ideal edges run 0 to 100% over slew / 0.8"""
-    edges = (rise / 0.8, fall / 0.8)
+    """rise and fall are P's 10-50% times; the ideal edges run 0 to 100% over time / 0.4"""
+    edges = (rise / 0.4, fall / 0.4)
     points = [(0.0, 0.0)] + ideal_pulse(PRESET[0], PRESET[1], *edges) + ideal_pulse(WRITE_START, width, *edges)
     end = points[-1][0] + SETTLE
     enable = " ".join(f"{t:.6e} {vdd * x:.6g}" for t, x in points)
@@ -268,7 +268,7 @@ def run(header, netlist, vdd, folder, report=lambda name, value: None):
         found = {v: job.result() for v, job in jobs.items()}
     for value, pulse in found.items():
         for quantity, seconds in pulse.items():
-            decided(f"pulse_width_{value}_ps" if quantity == "width" else f"p_{quantity}_{value}_ps", seconds * 1e12)
+            decided(f"pulse_width_{value}_ps" if quantity == "width" else f"p_{quantity}_10_50_{value}_ps", seconds * 1e12)
     if all("width" in pulse for pulse in found.values()):
         decided("pulse_width_ps", min(pulse["width"] for pulse in found.values()) * 1e12)
     missing = [f"P's {q} writing {v}" for v, pulse in found.items()

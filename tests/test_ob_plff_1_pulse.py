@@ -193,7 +193,7 @@ def test_an_undecided_slew_reports_the_widths_and_stops_before_the_search(fake_b
     with pytest.raises(bench.BenchError, match="undecided: P's fall writing 0$"):
         run()
     assert reported["pulse_width_ps"] == pytest.approx(140)
-    assert "p_fall_0_ps" not in reported and "p_rise_0_ps" in reported
+    assert "p_fall_10_50_0_ps" not in reported and "p_rise_10_50_0_ps" in reported
     assert not [name for name in reported if name.startswith("min_write") or name == "pulse_margin"]
 
 
