@@ -114,13 +114,15 @@ pub fn check_rules(layout: &Layout, rules: &[Rule]) -> Result<Vec<Violation>, Ch
                 }
             }
             RuleKind::Space(region) => {
-                let rects = regions.get(region).rects();
-                spacing(rule, &rects, &rects, true, &mut out);
+                let m = regions.get(region);
+                let rects = m.rects();
+                spacing(rule, &rects, &rects, true, &m, &mut out);
             }
             RuleKind::Separation(a, b) => {
                 let ra = regions.get(a).rects();
                 let rb = regions.get(b).rects();
-                spacing(rule, &ra, &rb, false, &mut out);
+                let filled = Merged::from_rects(&[ra.clone(), rb.clone()].concat());
+                spacing(rule, &ra, &rb, false, &filled, &mut out);
             }
             RuleKind::Enclosure(inner, outer) => {
                 let o = regions.get(outer);
@@ -165,8 +167,9 @@ pub fn check_rules(layout: &Layout, rules: &[Rule]) -> Result<Vec<Violation>, Ch
     Ok(out)
 }
 
-/// euclidean distance between boxes that neither touch nor overlap
-fn spacing(rule: &Rule, a: &[Rect], b: &[Rect], same: bool, out: &mut Vec<Violation>) {
+/// euclidean distance between boxes that neither touch nor overlap; a gap that the shapes themselves
+/// fill is no gap (the slabs of one merged diffusion, say, that step around a gate's end)
+fn spacing(rule: &Rule, a: &[Rect], b: &[Rect], same: bool, filled: &Merged, out: &mut Vec<Violation>) {
     let v = rule.value;
     for (i, ra) in a.iter().enumerate() {
         for (j, rb) in b.iter().enumerate() {
@@ -177,10 +180,20 @@ fn spacing(rule: &Rule, a: &[Rect], b: &[Rect], same: bool, out: &mut Vec<Violat
             if dx == 0 && dy == 0 {
                 continue;
             }
-            if dx * dx + dy * dy < v * v {
-                let found = ((dx * dx + dy * dy) as f64).sqrt().round() as i64;
-                out.push(Violation { rule: rule.name, at: ra.union(rb), found, limit: v });
+            if dx * dx + dy * dy >= v * v {
+                continue;
             }
+            let between = Rect::new(
+                ra.x0.max(rb.x0).min(ra.x1.min(rb.x1)),
+                ra.y0.max(rb.y0).min(ra.y1.min(rb.y1)),
+                ra.x0.max(rb.x0).max(ra.x1.min(rb.x1)),
+                ra.y0.max(rb.y0).max(ra.y1.min(rb.y1)),
+            );
+            if !between.is_empty() && filled.covers(&between) {
+                continue;
+            }
+            let found = ((dx * dx + dy * dy) as f64).sqrt().round() as i64;
+            out.push(Violation { rule: rule.name, at: ra.union(rb), found, limit: v });
         }
     }
 }
@@ -246,6 +259,19 @@ mod tests {
         let v = run("poly.4", &[diff, (Layer::Poly, Rect::new(0, 490, 1000, 640))]);
         assert_eq!(v.len(), 1);
         assert_eq!((v[0].found, v[0].limit), (70, 75));
+    }
+
+    #[test]
+    fn a_gap_filled_by_the_shapes_is_no_separation() {
+        // a gate's end cap under a diffusion that steps up beside it: the slab above the cap is the
+        // same diffusion, so only the step's corner 140 nm away counts
+        let wide = (Layer::Diff, Rect::new(1000, 235, 2000, 655));
+        let narrow = (Layer::Diff, Rect::new(0, 295, 1000, 655));
+        let gate = (Layer::Poly, Rect::new(1140, 105, 1290, 785));
+        assert!(run("poly.4", &[wide, narrow, gate]).is_empty());
+        // the same cap beside a separate diffusion 60 nm above it is still a violation
+        let apart = (Layer::Diff, Rect::new(1100, -400, 1400, 45));
+        assert_eq!(run("poly.4", &[wide, narrow, gate, apart]).len(), 1);
     }
 
     #[test]
