@@ -1,3 +1,4 @@
+pub mod plff;
 pub mod tspc;
 
 use crate::check;
@@ -67,13 +68,14 @@ impl std::fmt::Display for BuildError {
 }
 
 pub fn names() -> Vec<&'static str> {
-    vec!["ob_tspcff_1"]
+    vec!["ob_tspcff_1", "ob_plff_1"]
 }
 
 /// draws the cell and runs the internal check over it
 pub fn build(name: &str) -> Result<Cell, BuildError> {
     let cell = match name {
         "ob_tspcff_1" => tspc::ob_tspcff_1()?,
+        "ob_plff_1" => plff::ob_plff_1()?,
         _ => return Err(BuildError::UnknownCell(name.to_string())),
     };
     verify(cell)
@@ -354,6 +356,15 @@ mod tests {
     #[test]
     fn unknown_cell() {
         assert!(matches!(build("nokit"), Err(BuildError::UnknownCell(_))));
+    }
+
+    #[test]
+    fn plff_counts() {
+        let c = build("ob_plff_1").unwrap();
+        assert_eq!(c.topology.devices.len(), 30);
+        assert_eq!(c.topology.gates_on("CLK").len(), 4);
+        let storage: Vec<&str> = c.info.storage.iter().map(|s| s.net.as_str()).collect();
+        assert_eq!(storage, ["M", "QI"]);
     }
 
     #[test]

@@ -1,0 +1,492 @@
+//! pulsed-latch flip-flops
+
+use super::{supply_ports, BuildError, Canvas, Cell, CellInfo, Ff, Storage};
+use crate::geom::Rect;
+use crate::pcell::mos::{End, Kind, Mos};
+use crate::tech::{row, rule, Layer};
+use crate::topo::{Device, Direction, Model, Topology, Use};
+
+/// device widths in nm, L is poly.1a everywhere
+struct Sizes {
+    n: i64,
+    p: i64,
+    n_stack: i64,
+    n_out: i64,
+    p_out: i64,
+}
+
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 420, n_out: 550, p_out: 840 };
+
+fn dev(name: &str, model: Model, d: &str, g: &str, s: &str, w: i64) -> Device {
+    let b = if model.is_p() { "VPB" } else { "VNB" };
+    // an nfet under difftap.2 is the kit's special_nfet_01v8, allowed in a standard cell
+    let model = if model == Model::Nfet01v8 && w < rule("difftap.2") { Model::SpecialNfet01v8 } else { model };
+    Device {
+        name: name.into(),
+        model,
+        d: d.into(),
+        g: g.into(),
+        s: s.into(),
+        b: b.into(),
+        w,
+        l: rule("poly.1a"),
+        fingers: 1,
+    }
+}
+
+fn topology(cell: &str, z: &Sizes) -> Topology {
+    use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
+    let mut t = Topology::new(cell);
+    t.port("CLK", Direction::Input, Use::Signal);
+    t.port("D", Direction::Input, Use::Signal);
+    supply_ports(&mut t);
+    t.port("Q", Direction::Output, Use::Signal);
+    t.devices = vec![
+        // delay chain: an inverter, a nand-like stage with stacked pfets, one with stacked nfets
+        dev("MP1", P, "c1", "CLK", "VPWR", z.p),
+        dev("MN2", N, "c1", "CLK", "VGND", z.n),
+        dev("MP3", P, "c2", "c1", "s1", z.p),
+        dev("MP4", P, "s1", "c1", "VPWR", z.p),
+        dev("MN5", N, "c2", "c1", "VGND", z.n),
+        dev("MP6", P, "CKD", "c2", "VPWR", z.p),
+        dev("MN7", N, "CKD", "c2", "s2", z.n),
+        dev("MN8", N, "s2", "c2", "VGND", z.n),
+        // pulse gate
+        dev("MP9", P, "PB", "CLK", "VPWR", z.p),
+        dev("MP10", P, "PB", "CKD", "VPWR", z.p),
+        dev("MN11", N, "PB", "CLK", "x", z.n_stack),
+        dev("MN12", N, "x", "D", "xa", z.n_stack),
+        dev("MN13", N, "xa", "QI", "y", z.n_stack),
+        dev("MN14", N, "x", "DB", "xb", z.n_stack),
+        dev("MN15", N, "xb", "M", "y", z.n_stack),
+        dev("MN16", N, "y", "CKD", "VGND", z.n_stack),
+        dev("MP17", P, "P", "PB", "VPWR", z.p),
+        dev("MN18", N, "P", "PB", "VGND", z.n),
+        // latch
+        dev("MP19", P, "DB", "D", "VPWR", z.p),
+        dev("MN20", N, "DB", "D", "VGND", z.n),
+        dev("MN21", N, "M", "P", "D", z.n),
+        dev("MP22", P, "M", "PB", "D", z.p),
+        dev("MP23", P, "QI", "M", "VPWR", z.p),
+        dev("MN24", N, "QI", "M", "VGND", z.n),
+        dev("MP25", P, "f1", "QI", "VPWR", z.p),
+        dev("MP26", P, "M", "P", "f1", z.p),
+        dev("MN27", N, "M", "PB", "f2", z.n),
+        dev("MN28", N, "f2", "QI", "VGND", z.n),
+        dev("MP29", P, "Q", "QI", "VPWR", z.p_out),
+        dev("MN30", N, "Q", "QI", "VGND", z.n_out),
+    ];
+    t
+}
+
+fn mos(kind: Kind, w: i64, left: End, right: End) -> Mos {
+    let mut m = Mos::new(kind, w, rule("poly.1a"));
+    m.left = left;
+    m.right = right;
+    m
+}
+
+pub fn ob_plff_1() -> Result<Cell, BuildError> {
+    let name = "ob_plff_1";
+    let z = &DRIVE_1;
+    let topo = topology(name, z);
+    let mut cv = Canvas::new(name, 26);
+
+    let l = rule("poly.1a");
+    let licon = rule("licon.1");
+
+    // gate pitches: across an uncontacted shared diffusion, across a shared contact, and between two
+    // strips that each end in a contact
+    let end = rule("licon.11") + licon + rule("licon.5a");
+    let shared = l + rule("poly.2");
+    let contacted = l + 2 * rule("licon.11") + licon;
+    let apart = l + 2 * end + rule("difftap.3");
+    let margin = l / 2 + end + rule("difftap.3") / 2;
+    // a gate pitch at which two poly pads side by side keep poly.2, and the stretch of a shared
+    // diffusion that reaches it
+    let free = licon + 2 * rule("licon.8") + rule("poly.2");
+    let (open_c, open_s) = (free - contacted, free - shared);
+
+    // gate columns, left to right; the first leaves room for c1 to step out around CLK's pad
+    let clk1 = margin.max(licon / 2 + rule("li.3") + licon + rule("li.3") / 2);
+    let c1g = clk1 + contacted;
+    let mp3 = c1g + shared;
+    let mn7 = c1g + apart;
+    let c2g = mn7 + shared;
+    // MN16 keeps poly.7 of full-width diffusion from where MN8's narrower strip steps up to it
+    let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
+    let ckd = c2g + contacted + step_off;
+    let mn13 = ckd + free;
+    let mn12 = mn13 + free;
+    let clk2 = mn12 + free;
+    let mn15 = clk2 + apart;
+    let mn14 = mn15 + free;
+    let dcol = mn14 + apart;
+    let pb1 = dcol + free;
+    // a pad set beside a contact column by this much keeps li.3 from the column's li
+    let ct = l / 2 + rule("licon.11") + licon / 2;
+    let step = licon + rule("li.3") - ct;
+    // MN18's and MP17's P contact moves out, clear of PB's pad and its t1 drop
+    let p_out = step + rule("x.1b");
+    // the latch: its transmission gate alone, with room before it for D to step round P's pad, then
+    // the clocked feedback, whose crossed pads and their drops sit between the two strips
+    let tg = pb1 + ct + p_out + licon / 2 + 2 * rule("li.3") + licon + licon / 2 + step;
+    let pb_drop = ct + licon / 2 + rule("li.3") + licon / 2;
+    let fb = tg + pb_drop + licon / 2 + rule("licon.8") + rule("poly.2") + rule("licon.8") + licon / 2 + ct;
+    // QI's pad on MN28 and MP25 keeps poly.2 from PB's pad, which steps toward it
+    let qc = fb + step + 2 * (licon / 2 + rule("licon.8")) + rule("poly.2");
+    let mc = qc + contacted;
+    let oc = mc + apart;
+    if oc + margin > cv.width {
+        let message = format!("needs {} nm, has {}", oc + margin, cv.width);
+        return Err(BuildError::Drawing { cell: name.into(), message });
+    }
+
+    // narrow nfets keep the top edge of a difftap.2 device, which keeps their contacts clear of the rail
+    let nb = |w: i64| row::NDIFF_Y0 + (rule("difftap.2") - w).max(0);
+    let pt = row::PDIFF_Y1;
+    let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
+    let (c, sc, sh) = (End::Contact, End::SharedContact, End::Shared);
+    let x0 = |col: i64, m: &Mos| col - l / 2 - m.first_gate();
+
+    // p row
+    let mut gp = std::collections::HashMap::new();
+    for (dname, col, w, left, right, nets, stretch) in [
+        ("MP1", clk1, z.p, c, sc, ["c1", "VPWR"], (0, 0)),
+        ("MP4", c1g, z.p, sc, sh, ["", ""], (0, 0)),
+        ("MP3", mp3, z.p, sh, c, ["", "c2"], (0, 0)),
+        ("MP6", c2g, z.p, c, sc, ["CKD", "VPWR"], (0, 0)),
+        ("MP10", ckd, z.p, sc, c, ["", "PB"], (step_off, 0)),
+        ("MP9", clk2, z.p, c, c, ["PB", "VPWR"], (0, 0)),
+        ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
+        ("MP17", pb1, z.p, sc, c, ["", "P"], (open_c, p_out)),
+        ("MP22", tg, z.p, c, c, ["D", "M"], (0, 0)),
+        ("MP26", fb, z.p, c, sh, ["M", ""], (0, 0)),
+        ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
+        ("MP23", mc, z.p, sc, c, ["", "QI"], (0, 0)),
+        ("MP29", oc, z.p_out, c, c, ["VPWR", "Q"], (0, 0)),
+    ] {
+        let mut m = mos(pk, w, left, right);
+        m.extra = stretch;
+        let g = cv.mos(dname, &m, x0(col, &m), pt - w, &nets)?[0];
+        gp.insert(dname, g);
+    }
+
+    // n row
+    let mut gn = std::collections::HashMap::new();
+    for (dname, col, w, left, right, nets, stretch) in [
+        ("MN2", clk1, z.n, c, sc, ["c1", "VGND"], (0, 0)),
+        ("MN5", c1g, z.n, sc, c, ["", "c2"], (0, 0)),
+        ("MN7", mn7, z.n, c, sh, ["CKD", ""], (0, 0)),
+        ("MN8", c2g, z.n, sh, sc, ["", "VGND"], (0, 0)),
+        ("MN16", ckd, z.n_stack, sc, sc, ["", "y"], (step_off, 0)),
+        ("MN13", mn13, z.n_stack, sc, sh, ["", ""], (open_c, 0)),
+        ("MN12", mn12, z.n_stack, sh, sc, ["", "x"], (open_s, 0)),
+        ("MN11", clk2, z.n_stack, sc, c, ["", "PB"], (open_c, 0)),
+        ("MN15", mn15, z.n_stack, c, sh, ["y", ""], (0, 0)),
+        ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (open_s, 0)),
+        ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
+        ("MN18", pb1, z.n, sc, c, ["", "P"], (open_c, p_out)),
+        ("MN21", tg, z.n, c, c, ["D", "M"], (0, 0)),
+        ("MN27", fb, z.n, c, sh, ["M", ""], (0, 0)),
+        ("MN28", qc, z.n, sh, sc, ["", "VGND"], (qc - fb - shared, 0)),
+        ("MN24", mc, z.n, sc, c, ["", "QI"], (0, 0)),
+        ("MN30", oc, z.n_out, c, c, ["VGND", "Q"], (0, 0)),
+    ] {
+        let mut m = mos(nk, w, left, right);
+        m.extra = stretch;
+        let g = cv.mos(dname, &m, x0(col, &m), nb(w), &nets)?[0];
+        gn.insert(dname, g);
+    }
+
+    // gates joined across the channel
+    let across = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
+    for (n, p) in [
+        ("MN2", "MP1"),
+        ("MN5", "MP4"),
+        ("MN8", "MP6"),
+        ("MN16", "MP10"),
+        ("MN11", "MP9"),
+        ("MN20", "MP19"),
+        ("MN18", "MP17"),
+        ("MN28", "MP25"),
+        ("MN24", "MP23"),
+        ("MN30", "MP29"),
+    ] {
+        cv.poly(across(gn[n], gp[p]));
+    }
+
+    // supply contacts to the rails
+    let supply: Vec<(String, Rect)> = cv
+        .layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Li1 && matches!(s.net.as_deref(), Some("VGND") | Some("VPWR")))
+        .map(|s| (s.net.clone().unwrap(), s.rect))
+        .collect();
+    for (net, r) in supply {
+        let r = if net == "VGND" { Rect::new(r.x0, 0, r.x1, r.y1) } else { Rect::new(r.x0, r.y0, r.x1, row::HEIGHT) };
+        cv.li(&net, r);
+    }
+
+    let li_space = rule("li.3");
+    let li_pad = rule("li.5");
+    let ea = rule("licon.8a");
+
+    // channel rows: l1 under the pfets by the p+ clearance, l2 and l3 each a li space lower
+    let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
+    let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
+    let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
+    let n_li = (nb(z.n) + (z.n - licon) / 2 - li_pad, nb(z.n) + (z.n + licon) / 2 + li_pad);
+    let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
+    let cut = |cx: i64, r: (i64, i64)| Rect::new(cx - licon / 2, r.0, cx - licon / 2 + licon, r.1);
+    let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
+    let span = |x0: i64, x1: i64, r: (i64, i64)| Rect::new(x0 - licon / 2, r.0, x1 + licon / 2, r.1);
+
+    // met1 tracks, as mcon rows: over the n contacts, then a pad pitch higher, and under VPWR
+    let pad_pitch = licon + 2 * rule("m1.4") + rule("m1.2");
+    let bm0 = row::RAIL_MET1_HALF + rule("m1.2") + rule("m1.4");
+    let bm = (bm0, bm0 + licon);
+    let t1 = (bm.0 + pad_pitch, bm.1 + pad_pitch);
+    let t2 = (t1.0 + pad_pitch, t1.1 + pad_pitch);
+    let t3 = (t2.0 + pad_pitch, t2.1 + pad_pitch);
+
+    // CLK at the first stage: pad at l3, reached on met1 at t2
+    cv.poly_contact("CLK", cut(clk1, l3), false, false);
+    cv.li("CLK", column(clk1, l3.0 - li_pad, t2.1));
+    cv.mcon("CLK", cut(clk1, t2));
+
+    // c1: both drains at the left end, the column stepping out around CLK's pad, along l1 to a pad on
+    // MN5 and MP4, bridged to MP3
+    let c1_x = clk1 - ct;
+    let jog = clk1 - licon / 2 - li_space - licon / 2;
+    cv.li("c1", Rect::new(jog - licon / 2, n_li.0, c1_x + licon / 2, n_li.1));
+    cv.li("c1", column(jog, n_li.0, l1.1));
+    cv.li("c1", column(c1_x, l1.0, p_li.0));
+    cv.li("c1", span(jog, c1g + li_pad, l1));
+    cv.poly_contact("c1", cut(c1g, l1), false, true);
+    cv.poly(Rect::new(c1g - l / 2, l1.0 - ea, mp3 + l / 2, gp["MP3"].y0));
+
+    // c2: drains up and down to l2, along l2 to a pad on MN7, bridged to MN8 and MP6
+    let c2_n = c1g + ct;
+    let c2_p = mp3 + ct;
+    cv.li("c2", column(c2_n, n_li.1, l2.1));
+    cv.li("c2", column(c2_p, l2.0, p_li.0));
+    cv.li("c2", span(c2_n, mn7 + li_pad, l2));
+    cv.poly_contact("c2", cut(mn7, l2), false, true);
+    cv.poly(Rect::new(gn["MN7"].x0, gn["MN7"].y1, gn["MN7"].x1, l2.0));
+    cv.poly(Rect::new(mn7 - l / 2, l2.0 - ea, c2g + l / 2, l2.1 + ea));
+
+    // CKD: the n drain along l3 and the p drain along l1 to a column over MN16 and MP10, with the pad
+    // between them at l2
+    let ckd_n = mn7 - ct;
+    let ckd_p = c2g - ct;
+    cv.li("CKD", column(ckd_n, n_li.1, l3.1));
+    cv.li("CKD", span(ckd_n, ckd, l3));
+    cv.li("CKD", column(ckd_p, l1.0, p_li.0));
+    cv.li("CKD", span(ckd_p, ckd, l1));
+    cv.li("CKD", column(ckd, l3.0, l1.1));
+    cv.poly_contact("CKD", cut(ckd, l2), false, false);
+
+    // the stack between MN16 and MN11 is stretched to a free pitch, so its pads need not take turns
+    let t4 = (t3.0 + pad_pitch, t3.1 + pad_pitch);
+    let m1 = |r: Rect| r.grow_xy(rule("m1.5"), rule("m1.4"));
+    // a met1 strap from one mcon's pad to another's, at the first one's row
+    let strap = |a: Rect, b: Rect| Rect::new(m1(a).x0, m1(a).y0, m1(b).x1, m1(a).y1);
+    let y_n = ckd + ct;
+    let x_n = mn12 + ct;
+    let pb_n = clk2 + ct;
+    let pb_p = clk2 - ct;
+    // a row a li space over x's met1 drop, for the pads beside it
+    let low = (t1.1 + li_space + li_pad, t1.1 + li_space + li_pad + licon);
+
+    // y: on met1 over the n contacts
+    cv.mcon("y", cut(y_n, bm));
+
+    // x: up to met1 at t1
+    cv.li("x", column(x_n, n_li.0, t1.1));
+    cv.mcon("x", cut(x_n, t1));
+
+    // QI at MN13: pad at l2, met1 at t3
+    cv.poly_contact("QI", cut(mn13, l2), false, false);
+    cv.poly(Rect::new(gn["MN13"].x0, gn["MN13"].y1, gn["MN13"].x1, l2.0));
+    cv.li("QI", column(mn13, l2.1, t3.1));
+    cv.mcon("QI", cut(mn13, t3));
+
+    // D at MN12: pad over x's drop, its met1 drop a li space right of QI's column
+    let d_drop = mn13 + licon + li_space;
+    cv.poly_contact("D", cut(mn12, low), false, false);
+    cv.poly(Rect::new(gn["MN12"].x0, gn["MN12"].y1, gn["MN12"].x1, low.0));
+    cv.li("D", span(d_drop, mn12, low));
+    cv.li("D", column(d_drop, low.0, t4.1));
+    cv.mcon("D", cut(d_drop, t4));
+
+    // CLK at MN11 and MP9: pad on the same row, reached by the strap at t2
+    cv.poly_contact("CLK", cut(clk2, low), false, false);
+    cv.mcon("CLK", cut(clk2, t2));
+    cv.met1("CLK", strap(cut(clk1, t2), cut(clk2, t2)));
+
+    // PB: MN11's drain steps right round CLK's pad and joins MP9's drain along l1; MP9's and MP10's
+    // drains meet along the top of their contacts
+    let pb_col = clk2 + licon / 2 + li_space + licon / 2;
+    let p_top = (p_li.1 - licon, p_li.1);
+    cv.li("PB", Rect::new(pb_n - licon / 2, n_li.0, pb_col + licon / 2, n_li.1));
+    cv.li("PB", column(pb_col, n_li.0, l1.1));
+    cv.li("PB", span(pb_p, pb_col, l1));
+    cv.li("PB", column(pb_p, l1.0, p_li.0));
+    cv.li("PB", span(ckd + ct, pb_p, p_top));
+
+    // y and x to the branch strip, on met1 over the n contacts and at t1
+    let y_b = mn15 - ct;
+    let x_b = mn14 + ct;
+    cv.mcon("y", cut(y_b, bm));
+    cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
+    cv.li("x", column(x_b, n_li.0, t1.1));
+    cv.mcon("x", cut(x_b, t1));
+    cv.met1("x", strap(cut(x_n, t1), cut(x_b, t1)));
+
+    // M at MN15: a pad at l3, fed from met1 over the n contacts by a column over the uncontacted xb
+    let xb = (mn15 + mn14) / 2;
+    cv.poly_contact("M", cut(mn15, l3), false, true);
+    cv.poly(Rect::new(gn["MN15"].x0, gn["MN15"].y1, gn["MN15"].x1, l3.0));
+    cv.li("M", span(mn15, xb, l3));
+    cv.li("M", column(xb, bm.0 - rule("m1.4"), l3.1));
+    cv.mcon("M", cut(xb, bm));
+
+    // DB: MN20's drain reaches MN14 along l2 and MP19's along the top of the p contacts, to a second pad
+    // on MN14's gate above the channel; MN14's poly joins the two drains
+    let db = dcol - ct;
+    cv.li("DB", column(db, n_li.1, l2.1));
+    cv.li("DB", span(mn14, db, l2));
+    cv.poly_contact("DB", cut(mn14, l2), false, true);
+    cv.li("DB", span(mn14, db, p_top));
+    let db_top = (p_li.0 + li_pad, p_li.0 + li_pad + licon);
+    cv.poly_contact("DB", cut(mn14, db_top), false, false);
+    cv.poly(Rect::new(gn["MN14"].x0, gn["MN14"].y1, gn["MN14"].x1, db_top.1 + ea));
+
+    // D: met1 at t4 drops beside the branch strip, where its column holds the pin, and runs along l1 to
+    // the pad on MN20 and MP19
+    let d_b = pb_col + licon + li_space;
+    cv.li("D", column(d_b, l1.0, t4.1));
+    cv.mcon("D", cut(d_b, t4));
+    cv.li("D", span(d_b, dcol + li_pad, l1));
+    cv.poly_contact("D", cut(dcol, l1), false, true);
+
+    // PB: from MN11's column up to met1 at t2, clear of CLK's pad, and down to t1 once x's drop is
+    // passed, then to a pad on MN18 and MP17, a pad beside the transmission gate over MP22 and a pad
+    // beside MN27
+    let m1_pad = licon / 2 + rule("m1.5");
+    let pb_t2 = clk2 + 2 * m1_pad + rule("m1.2");
+    cv.li("PB", span(pb_col, pb_t2, t2));
+    cv.mcon("PB", cut(pb_t2, t2));
+    let pb_switch = x_b + m1_pad + rule("m1.2") + rule("m1.1") / 2;
+    let (w, hi, lo) = (rule("m1.1"), m1(cut(pb_t2, t2)), m1(cut(pb_switch, t1)));
+    cv.met1("PB", Rect::new(hi.x0, hi.y0, pb_switch + w / 2, hi.y1));
+    cv.met1("PB", Rect::new(pb_switch - w / 2, lo.y0, pb_switch + w / 2, hi.y1));
+    let pb_n4 = pb1 + rule("x.1b");
+    cv.poly_contact("PB", cut(pb_n4, l3), false, false);
+    cv.li("PB", column(pb_n4, t1.0, l3.1 + li_pad));
+    cv.mcon("PB", cut(pb_n4, t1));
+    let pb_tg = tg + pb_drop;
+    cv.poly_contact("PB", cut(pb_tg, l1), false, false);
+    cv.poly(Rect::new(gp["MP22"].x0, l1.0 - ea, pb_tg, gp["MP22"].y0));
+    cv.li("PB", column(pb_tg, t1.0, l1.1 + li_pad));
+    cv.mcon("PB", cut(pb_tg, t1));
+    let pb_fb = fb + step;
+    cv.poly_contact("PB", cut(pb_fb, l3), false, false);
+    cv.poly(Rect::new(gn["MN27"].x0, gn["MN27"].y1, gn["MN27"].x1, l3.1 + ea));
+    cv.li("PB", column(pb_fb, t1.0, l3.1 + li_pad));
+    cv.mcon("PB", cut(pb_fb, t1));
+    cv.met1("PB", Rect::new(pb_switch - w / 2, lo.y0, m1(cut(pb_fb, t1)).x1, lo.y1));
+
+    // P: MN18's and MP17's drains straight across, on met1 at t2 to a pad on MN21 set toward D and to
+    // a pad on MP26 over the feedback's M contact
+    let p_x = pb1 + ct + p_out;
+    cv.li("P", column(p_x, n_li.0, p_li.1));
+    cv.mcon("P", cut(p_x, t2));
+    let p_tg = tg - step;
+    cv.poly_contact("P", cut(p_tg, l3), false, false);
+    cv.poly(Rect::new(p_tg, l3.0 - ea, gn["MN21"].x1, l3.1 + ea));
+    cv.poly(Rect::new(gn["MN21"].x0, gn["MN21"].y1, gn["MN21"].x1, l3.0));
+    cv.li("P", column(p_tg, l3.0 - li_pad, t2.1));
+    cv.mcon("P", cut(p_tg, t2));
+    let p_fb = fb - ct;
+    cv.poly_contact("P", cut(p_fb, l1), false, false);
+    cv.poly(Rect::new(p_fb, l1.0 - ea, gp["MP26"].x1, gp["MP26"].y0));
+    cv.li("P", column(p_fb, t2.0, l1.1 + li_pad));
+    cv.mcon("P", cut(p_fb, t2));
+    cv.met1("P", strap(cut(p_x, t2), cut(p_fb, t2)));
+
+    // D at the transmission gate: both contacts joined by a column stepped out round P's pad, met1 at t4
+    let d_tg = tg - ct;
+    let d_col = p_tg - licon - li_space;
+    cv.li("D", Rect::new(d_col - licon / 2, n_li.0, d_tg + licon / 2, n_li.1));
+    cv.li("D", column(d_col, n_li.0, l1.0));
+    cv.li("D", Rect::new(d_col - licon / 2, l1.0, d_tg + licon / 2, p_li.0));
+    cv.mcon("D", cut(d_col, t4));
+    cv.met1("D", strap(cut(d_drop, t4), cut(d_col, t4)));
+
+    // M: both latch contacts on met1 over the n contacts, back to MN15; the transmission gate's contacts
+    // joined straight across; the p contacts along the top of the p contacts and on over f1 to a column
+    // down to l1, along l1 to the pad on MN24 and MP23
+    let m_tg = tg + ct;
+    let m_fb = fb - ct;
+    cv.li("M", column(m_tg, n_li.0, p_li.1));
+    cv.mcon("M", cut(m_tg, bm));
+    cv.mcon("M", cut(m_fb, bm));
+    cv.met1("M", strap(cut(xb, bm), cut(m_fb, bm)));
+    let f1 = (fb + qc) / 2 / row::GRID * row::GRID;
+    cv.li("M", span(m_tg, f1, p_top));
+    cv.li("M", column(f1, l1.0, p_top.1));
+    cv.li("M", span(f1, mc, l1));
+    cv.poly_contact("M", cut(mc, l1), false, false);
+
+    // QI: the inverter's drains joined by a column that steps right round MN24's pad, met1 at t3, along
+    // l3 to the pad on MN28 and MP25 and to the output stage's pad over its supply contact
+    let qi_x = mc + ct;
+    let qi_out = mc + licon / 2 + li_space + licon / 2;
+    let qi_y = (l1.0 - li_pad - li_space, l1.1 + li_pad + li_space);
+    cv.li("QI", column(qi_x, n_li.0, l3.1));
+    cv.li("QI", column(qi_out, l3.0, qi_y.1 + licon));
+    cv.li("QI", Rect::new(qi_x - licon / 2, qi_y.1, qi_out + licon / 2, qi_y.1 + licon));
+    cv.li("QI", column(qi_x, qi_y.1, p_li.1));
+    cv.mcon("QI", cut(qi_out, t3));
+    cv.met1("QI", strap(cut(mn13, t3), cut(qi_out, t3)));
+    cv.poly_contact("QI", cut(qc, l3), false, true);
+    let q_inv = oc - step;
+    cv.li("QI", span(qc, q_inv, l3));
+    cv.poly_contact("QI", cut(q_inv, l3), false, false);
+
+    // Q: both drains straight across, widened to a pin-grid column
+    let q_x = oc + ct;
+    cv.li("Q", column(q_x, n_li.0, p_li.1));
+    let q_y = row::PIN_Y0 + 3 * row::PIN_DY;
+    cv.reach_grid("Q", column(q_x, q_y - licon / 2, q_y + licon / 2), true);
+
+    // CLK's pad widened to a pin-grid column
+    let clk_y = row::PIN_Y0 + 3 * row::PIN_DY;
+    cv.reach_grid("CLK", column(clk1, clk_y - licon / 2, clk_y + licon / 2), true);
+
+    cv.frame();
+    cv.npc()?;
+    for p in ["CLK", "D", "Q"] {
+        cv.pin(p)?;
+    }
+
+    let info = CellInfo {
+        family: "plff",
+        clock: Some("CLK".into()),
+        reset: None,
+        ff: Some(Ff {
+            state: "IQ".into(),
+            state_n: "IQ_N".into(),
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: None,
+        }),
+        functions: vec![("Q".into(), "IQ".into())],
+        storage: vec![Storage { net: "M".into(), kind: "static" }, Storage { net: "QI".into(), kind: "static" }],
+    };
+    super::same_devices(name, &topo, &cv.drawn)?;
+    Ok(Cell { topology: topo, layout: cv.layout, info })
+}
