@@ -103,9 +103,44 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let apart = l + 2 * end + rule("difftap.3");
     let margin = l / 2 + end + rule("difftap.3") / 2;
     // a gate pitch at which two poly pads side by side keep poly.2, and the stretch of a shared
-    // diffusion that reaches it
+    // contact that reaches it
     let free = licon + 2 * rule("licon.8") + rule("poly.2");
-    let (open_c, open_s) = (free - contacted, free - shared);
+    let open_c = free - contacted;
+
+    // narrow nfets keep the top edge of a difftap.2 device, which keeps their contacts clear of the rail
+    let nb = |w: i64| row::NDIFF_Y0 + (rule("difftap.2") - w).max(0);
+    let pt = row::PDIFF_Y1;
+    let li_space = rule("li.3");
+    let li_pad = rule("li.5");
+    let ea = rule("licon.8a");
+
+    // channel rows: l1 under the pfets by the p+ clearance, l2 and l3 each a li space lower
+    let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
+    let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
+    let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
+    let n_li = (nb(z.n) + (z.n - licon) / 2 - li_pad, nb(z.n) + (z.n + licon) / 2 + li_pad);
+    let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
+    let cut = |cx: i64, r: (i64, i64)| Rect::new(cx - licon / 2, r.0, cx - licon / 2 + licon, r.1);
+    let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
+    let span = |x0: i64, x1: i64, r: (i64, i64)| Rect::new(x0 - licon / 2, r.0, x1 + licon / 2, r.1);
+
+    // met1 tracks, as mcon rows: over the n contacts, then a pad pitch higher, and under VPWR
+    let pad_pitch = licon + 2 * rule("m1.4") + rule("m1.2");
+    let bm0 = row::RAIL_MET1_HALF + rule("m1.2") + rule("m1.4");
+    let bm = (bm0, bm0 + licon);
+    let t1 = (bm.0 + pad_pitch, bm.1 + pad_pitch);
+    let t2 = (t1.0 + pad_pitch, t1.1 + pad_pitch);
+    let t3 = (t2.0 + pad_pitch, t2.1 + pad_pitch);
+    let t4 = (t3.0 + pad_pitch, t3.1 + pad_pitch);
+    // a row a li space over x's met1 drop, for the pads beside it
+    let low = (t1.1 + li_space + li_pad, t1.1 + li_space + li_pad + licon);
+    // poly.2 between pads on the l1 and low rows, when their columns are closer than their pad widths
+    let low_gap = (l1.0 - ea) - (low.1 + ea);
+    let clear = |d: i64, dy: i64| {
+        let dx = ((d * d - dy * dy).max(0) as f64).sqrt().ceil() as i64;
+        (dx + row::GRID - 1) / row::GRID * row::GRID
+    };
+
 
     // gate columns, left to right; the first leaves room for c1 to step out around CLK's pad
     let clk1 = margin.max(licon / 2 + rule("li.3") + licon + rule("li.3") / 2);
@@ -116,8 +151,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // MN16 keeps poly.7 of full-width diffusion from where MN8's narrower strip steps up to it
     let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
     let ckd = c2g + contacted + step_off;
-    let mn13 = ckd + free;
-    let mn12 = mn13 + free;
+    // MN13's pad sits two rows over CKD's; MN12's, on the row over x's drop, keeps poly.2 from MN13's
+    // across the row between them
+    let mn13 = ckd + contacted;
+    let pad = licon / 2 + rule("licon.8");
+    let mn12 = mn13 + 2 * pad + clear(rule("poly.2"), low_gap);
     let clk2 = mn12 + free;
     let mn15 = clk2 + apart;
     let mn14 = mn15 + free;
@@ -142,9 +180,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         return Err(BuildError::Drawing { cell: name.into(), message });
     }
 
-    // narrow nfets keep the top edge of a difftap.2 device, which keeps their contacts clear of the rail
-    let nb = |w: i64| row::NDIFF_Y0 + (rule("difftap.2") - w).max(0);
-    let pt = row::PDIFF_Y1;
     let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
     let (c, sc, sh) = (End::Contact, End::SharedContact, End::Shared);
     let x0 = |col: i64, m: &Mos| col - l / 2 - m.first_gate();
@@ -180,11 +215,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN7", mn7, z.n, c, sh, ["CKD", ""], (0, 0)),
         ("MN8", c2g, z.n, sh, sc, ["", "VGND"], (0, 0)),
         ("MN16", ckd, z.n_stack, sc, sc, ["", "y"], (step_off, 0)),
-        ("MN13", mn13, z.n_stack, sc, sh, ["", ""], (open_c, 0)),
-        ("MN12", mn12, z.n_stack, sh, sc, ["", "x"], (open_s, 0)),
+        ("MN13", mn13, z.n_stack, sc, sh, ["", ""], (0, 0)),
+        ("MN12", mn12, z.n_stack, sh, sc, ["", "x"], (mn12 - mn13 - shared, 0)),
         ("MN11", clk2, z.n_stack, sc, c, ["", "PB"], (open_c, 0)),
         ("MN15", mn15, z.n_stack, c, sh, ["y", ""], (0, 0)),
-        ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (open_s, 0)),
+        ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (mn14 - mn15 - shared, 0)),
         ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
         ("MN18", pb1, z.n, sc, c, ["", "P"], (open_c, p_out)),
         ("MN21", tg, z.n, c, c, ["D", "M"], (0, 0)),
@@ -229,28 +264,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    let li_space = rule("li.3");
-    let li_pad = rule("li.5");
-    let ea = rule("licon.8a");
-
-    // channel rows: l1 under the pfets by the p+ clearance, l2 and l3 each a li space lower
-    let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
-    let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
-    let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
-    let n_li = (nb(z.n) + (z.n - licon) / 2 - li_pad, nb(z.n) + (z.n + licon) / 2 + li_pad);
-    let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
-    let cut = |cx: i64, r: (i64, i64)| Rect::new(cx - licon / 2, r.0, cx - licon / 2 + licon, r.1);
-    let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
-    let span = |x0: i64, x1: i64, r: (i64, i64)| Rect::new(x0 - licon / 2, r.0, x1 + licon / 2, r.1);
-
-    // met1 tracks, as mcon rows: over the n contacts, then a pad pitch higher, and under VPWR
-    let pad_pitch = licon + 2 * rule("m1.4") + rule("m1.2");
-    let bm0 = row::RAIL_MET1_HALF + rule("m1.2") + rule("m1.4");
-    let bm = (bm0, bm0 + licon);
-    let t1 = (bm.0 + pad_pitch, bm.1 + pad_pitch);
-    let t2 = (t1.0 + pad_pitch, t1.1 + pad_pitch);
-    let t3 = (t2.0 + pad_pitch, t2.1 + pad_pitch);
-
     // CLK at the first stage: pad at l3, reached on met1 at t2
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
     cv.li("CLK", column(clk1, l3.0 - li_pad, t2.1));
@@ -286,10 +299,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("CKD", column(ckd_p, l1.0, p_li.0));
     cv.li("CKD", span(ckd_p, ckd, l1));
     cv.li("CKD", column(ckd, l3.0, l1.1));
-    cv.poly_contact("CKD", cut(ckd, l2), false, false);
+    cv.poly_contact("CKD", cut(ckd, l3), false, false);
 
     // the stack between MN16 and MN11 is stretched to a free pitch, so its pads need not take turns
-    let t4 = (t3.0 + pad_pitch, t3.1 + pad_pitch);
     let m1 = |r: Rect| r.grow_xy(rule("m1.5"), rule("m1.4"));
     // a met1 strap from one mcon's pad to another's, at the first one's row
     let strap = |a: Rect, b: Rect| Rect::new(m1(a).x0, m1(a).y0, m1(b).x1, m1(a).y1);
@@ -297,8 +309,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let x_n = mn12 + ct;
     let pb_n = clk2 + ct;
     let pb_p = clk2 - ct;
-    // a row a li space over x's met1 drop, for the pads beside it
-    let low = (t1.1 + li_space + li_pad, t1.1 + li_space + li_pad + licon);
 
     // y: on met1 over the n contacts
     cv.mcon("y", cut(y_n, bm));
@@ -307,10 +317,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("x", column(x_n, n_li.0, t1.1));
     cv.mcon("x", cut(x_n, t1));
 
-    // QI at MN13: pad at l2, met1 at t3
-    cv.poly_contact("QI", cut(mn13, l2), false, false);
-    cv.poly(Rect::new(gn["MN13"].x0, gn["MN13"].y1, gn["MN13"].x1, l2.0));
-    cv.li("QI", column(mn13, l2.1, t3.1));
+    // QI at MN13: pad at l1, met1 at t3
+    cv.poly_contact("QI", cut(mn13, l1), false, false);
+    cv.poly(Rect::new(gn["MN13"].x0, gn["MN13"].y1, gn["MN13"].x1, l1.0));
+    cv.li("QI", column(mn13, t3.0, l1.1));
     cv.mcon("QI", cut(mn13, t3));
 
     // D at MN12: pad over x's drop, its met1 drop a li space right of QI's column
