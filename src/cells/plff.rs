@@ -90,7 +90,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 26);
+    let mut cv = Canvas::new(name, 25);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -160,19 +160,26 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let mn15 = clk2 + apart;
     let mn14 = mn15 + free;
     let dcol = mn14 + apart;
-    let pb1 = dcol + free;
+    let pb1 = dcol + contacted;
     // a pad set beside a contact column by this much keeps li.3 from the column's li
     let ct = l / 2 + rule("licon.11") + licon / 2;
     let step = licon + rule("li.3") - ct;
-    // MN18's and MP17's P contact moves out, clear of PB's pad and its t1 drop
-    let p_out = step + rule("x.1b");
-    // the latch: its transmission gate alone, with room before it for D to step round P's pad, then
-    // the clocked feedback, whose crossed pads and their drops sit between the two strips
-    let tg = pb1 + ct + p_out + licon / 2 + 2 * rule("li.3") + licon + licon / 2 + step;
-    let pb_drop = ct + licon / 2 + rule("li.3") + licon / 2;
-    let fb = tg + pb_drop + licon / 2 + rule("licon.8") + rule("poly.2") + rule("licon.8") + licon / 2 + ct;
-    // QI's pad on MN28 and MP25 keeps poly.2 from PB's pad, which steps toward it
-    let qc = fb + step + 2 * (licon / 2 + rule("licon.8")) + rule("poly.2");
+    // MN18's and MP17's P contact moves out, clear of PB's pad
+    let p_out = step;
+    let p_x = pb1 + ct + p_out;
+    // the latch strip: D's column passes left of PB's pad on MP22, which sits beside the gate
+    let d_col = p_x + licon + li_space;
+    let tg = d_col + licon + li_space + step;
+    // P's pad right of the shared M contact, PB's pad on MN27 at the lowest poly contact row; the
+    // two pads keep poly.2 across the rows between them
+    let p_pad = tg + ct + licon / 2 + li_space + licon / 2;
+    let n_top = nb(z.n) + z.n;
+    let pb_row = (n_top + rule("licon.14"), n_top + rule("licon.14") + licon);
+    let p_mid = pb_row.1 + ea + rule("poly.2") + l / 2;
+    let p_row = (p_mid - licon / 2, p_mid + licon / 2);
+    let fb = p_pad + 2 * pad + clear(rule("poly.2"), (p_row.0 - ea) - (pb_row.1 + ea));
+    // QI's pad on MN28 and MP25 keeps poly.2 from PB's pad beside it
+    let qc = fb + free;
     let mc = qc + contacted;
     let oc = mc + apart;
     if oc + margin > cv.width {
@@ -194,9 +201,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MP10", ckd, z.p, sc, c, ["", "PB"], (step_off, 0)),
         ("MP9", clk2, z.p, c, c, ["PB", "VPWR"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
-        ("MP17", pb1, z.p, sc, c, ["", "P"], (open_c, p_out)),
-        ("MP22", tg, z.p, c, c, ["D", "M"], (0, 0)),
-        ("MP26", fb, z.p, c, sh, ["M", ""], (0, 0)),
+        ("MP17", pb1, z.p, sc, c, ["", "P"], (0, p_out)),
+        ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
+        ("MP26", fb, z.p, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
         ("MP23", mc, z.p, sc, c, ["", "QI"], (0, 0)),
         ("MP29", oc, z.p_out, c, c, ["VPWR", "Q"], (0, 0)),
@@ -221,9 +228,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN15", mn15, z.n_stack, c, sh, ["y", ""], (0, 0)),
         ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (mn14 - mn15 - shared, 0)),
         ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
-        ("MN18", pb1, z.n, sc, c, ["", "P"], (open_c, p_out)),
-        ("MN21", tg, z.n, c, c, ["D", "M"], (0, 0)),
-        ("MN27", fb, z.n, c, sh, ["M", ""], (0, 0)),
+        ("MN18", pb1, z.n, sc, c, ["", "P"], (0, p_out)),
+        ("MN21", tg, z.n, c, sc, ["D", "M"], (0, 0)),
+        ("MN27", fb, z.n, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MN28", qc, z.n, sh, sc, ["", "VGND"], (qc - fb - shared, 0)),
         ("MN24", mc, z.n, sc, c, ["", "QI"], (0, 0)),
         ("MN30", oc, z.n_out, c, c, ["VGND", "Q"], (0, 0)),
@@ -382,69 +389,53 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("D", span(d_b, dcol + li_pad, l1));
     cv.poly_contact("D", cut(dcol, l1), false, true);
 
-    // PB: from MN11's column up to met1 at t2, clear of CLK's pad, and down to t1 once x's drop is
-    // passed, then to a pad on MN18 and MP17, a pad beside the transmission gate over MP22 and a pad
-    // beside MN27
+    // PB: from MN11's column up to met1 at t2, clear of CLK's pad, on to a pad on MN18 and MP17, a pad
+    // beside MP22 and a pad under MN27
     let m1_pad = licon / 2 + rule("m1.5");
     let pb_t2 = clk2 + 2 * m1_pad + rule("m1.2");
     cv.li("PB", span(pb_col, pb_t2, t2));
     cv.mcon("PB", cut(pb_t2, t2));
-    let pb_switch = x_b + m1_pad + rule("m1.2") + rule("m1.1") / 2;
-    let (w, hi, lo) = (rule("m1.1"), m1(cut(pb_t2, t2)), m1(cut(pb_switch, t1)));
-    cv.met1("PB", Rect::new(hi.x0, hi.y0, pb_switch + w / 2, hi.y1));
-    cv.met1("PB", Rect::new(pb_switch - w / 2, lo.y0, pb_switch + w / 2, hi.y1));
-    let pb_n4 = pb1 + rule("x.1b");
-    cv.poly_contact("PB", cut(pb_n4, l3), false, false);
-    cv.li("PB", column(pb_n4, t1.0, l3.1 + li_pad));
-    cv.mcon("PB", cut(pb_n4, t1));
-    let pb_tg = tg + pb_drop;
+    cv.poly_contact("PB", cut(pb1, l3), false, false);
+    cv.li("PB", column(pb1, l3.0 - li_pad, t2.1));
+    cv.mcon("PB", cut(pb1, t2));
+    let pb_tg = tg - step;
     cv.poly_contact("PB", cut(pb_tg, l1), false, false);
-    cv.poly(Rect::new(gp["MP22"].x0, l1.0 - ea, pb_tg, gp["MP22"].y0));
-    cv.li("PB", column(pb_tg, t1.0, l1.1 + li_pad));
-    cv.mcon("PB", cut(pb_tg, t1));
-    let pb_fb = fb + step;
-    cv.poly_contact("PB", cut(pb_fb, l3), false, false);
-    cv.poly(Rect::new(gn["MN27"].x0, gn["MN27"].y1, gn["MN27"].x1, l3.1 + ea));
-    cv.li("PB", column(pb_fb, t1.0, l3.1 + li_pad));
-    cv.mcon("PB", cut(pb_fb, t1));
-    cv.met1("PB", Rect::new(pb_switch - w / 2, lo.y0, m1(cut(pb_fb, t1)).x1, lo.y1));
+    cv.poly(Rect::new(pb_tg, l1.0 - ea, gp["MP22"].x1, gp["MP22"].y0));
+    cv.li("PB", column(pb_tg, t2.0, l1.1 + li_pad));
+    cv.mcon("PB", cut(pb_tg, t2));
+    cv.poly_contact("PB", cut(fb, pb_row), false, false);
+    cv.li("PB", column(fb, pb_row.0 - li_pad, t2.1));
+    cv.mcon("PB", cut(fb, t2));
+    cv.met1("PB", strap(cut(pb_t2, t2), cut(fb, t2)));
 
-    // P: MN18's and MP17's drains straight across, on met1 at t2 to a pad on MN21 set toward D and to
-    // a pad on MP26 over the feedback's M contact
-    let p_x = pb1 + ct + p_out;
+    // P: MN18's and MP17's drains straight across, on met1 at t1 to a pad between the two gates it
+    // drives; MN21's poly rises beside PB's pad to it, MP26's comes down to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
-    cv.mcon("P", cut(p_x, t2));
-    let p_tg = tg - step;
-    cv.poly_contact("P", cut(p_tg, l3), false, false);
-    cv.poly(Rect::new(p_tg, l3.0 - ea, gn["MN21"].x1, l3.1 + ea));
-    cv.poly(Rect::new(gn["MN21"].x0, gn["MN21"].y1, gn["MN21"].x1, l3.0));
-    cv.li("P", column(p_tg, l3.0 - li_pad, t2.1));
-    cv.mcon("P", cut(p_tg, t2));
-    let p_fb = fb - ct;
-    cv.poly_contact("P", cut(p_fb, l1), false, false);
-    cv.poly(Rect::new(p_fb, l1.0 - ea, gp["MP26"].x1, gp["MP26"].y0));
-    cv.li("P", column(p_fb, t2.0, l1.1 + li_pad));
-    cv.mcon("P", cut(p_fb, t2));
-    cv.met1("P", strap(cut(p_x, t2), cut(p_fb, t2)));
+    cv.mcon("P", cut(p_x, t1));
+    cv.poly_contact("P", cut(p_pad, p_row), false, false);
+    cv.li("P", column(p_pad, t1.0, p_row.1 + li_pad));
+    cv.mcon("P", cut(p_pad, t1));
+    cv.met1("P", strap(cut(p_x, t1), cut(p_pad, t1)));
+    let low_p = (p_row.0 - ea, p_row.0 - ea + l);
+    cv.poly(Rect::new(gn["MN21"].x0, gn["MN21"].y1, gn["MN21"].x1, low_p.1));
+    cv.poly(Rect::new(gn["MN21"].x0, low_p.0, p_pad, low_p.1));
+    cv.poly(Rect::new(p_pad, p_mid - l / 2, gp["MP26"].x1, p_mid + l / 2));
+    cv.poly(Rect::new(gp["MP26"].x0, p_mid - l / 2, gp["MP26"].x1, gp["MP26"].y0));
 
-    // D at the transmission gate: both contacts joined by a column stepped out round P's pad, met1 at t4
+    // D at the transmission gate: both contacts joined by a column left of PB's pad, met1 at t4
     let d_tg = tg - ct;
-    let d_col = p_tg - licon - li_space;
     cv.li("D", Rect::new(d_col - licon / 2, n_li.0, d_tg + licon / 2, n_li.1));
-    cv.li("D", column(d_col, n_li.0, l1.0));
-    cv.li("D", Rect::new(d_col - licon / 2, l1.0, d_tg + licon / 2, p_li.0));
+    cv.li("D", column(d_col, n_li.0, p_li.1));
+    cv.li("D", Rect::new(d_col - licon / 2, p_li.0, d_tg + licon / 2, p_li.1));
     cv.mcon("D", cut(d_col, t4));
     cv.met1("D", strap(cut(d_drop, t4), cut(d_col, t4)));
 
-    // M: both latch contacts on met1 over the n contacts, back to MN15; the transmission gate's contacts
-    // joined straight across; the p contacts along the top of the p contacts and on over f1 to a column
-    // down to l1, along l1 to the pad on MN24 and MP23
+    // M: the shared contact straight across, on met1 over the n contacts back to MN15, and along the top
+    // of the p contacts over f1 to a column down to l1, along l1 to the pad on MN24 and MP23
     let m_tg = tg + ct;
-    let m_fb = fb - ct;
     cv.li("M", column(m_tg, n_li.0, p_li.1));
     cv.mcon("M", cut(m_tg, bm));
-    cv.mcon("M", cut(m_fb, bm));
-    cv.met1("M", strap(cut(xb, bm), cut(m_fb, bm)));
+    cv.met1("M", strap(cut(xb, bm), cut(m_tg, bm)));
     let f1 = (fb + qc) / 2 / row::GRID * row::GRID;
     cv.li("M", span(m_tg, f1, p_top));
     cv.li("M", column(f1, l1.0, p_top.1));
