@@ -141,7 +141,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         (dx + row::GRID - 1) / row::GRID * row::GRID
     };
 
-
     // gate columns, left to right; the first leaves room for c1 to step out around CLK's pad
     let clk1 = margin.max(licon / 2 + rule("li.3") + licon + rule("li.3") / 2);
     let c1g = clk1 + contacted;
@@ -164,21 +163,21 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // a pad set beside a contact column by this much keeps li.3 from the column's li
     let ct = l / 2 + rule("licon.11") + licon / 2;
     let step = licon + rule("li.3") - ct;
-    // MN18's and MP17's P contact moves out, clear of PB's pad
+    // the P contact moves out, clear of the PB pad
     let p_out = step;
     let p_x = pb1 + ct + p_out;
-    // the latch strip: D's column passes left of PB's pad on MP22, which sits beside the gate
+    // latch strip: the D column passes left of the PB pad beside MP22
     let d_col = p_x + licon + li_space;
     let tg = d_col + licon + li_space + step;
-    // P's pad right of the shared M contact, PB's pad on MN27 at the lowest poly contact row; the
-    // two pads keep poly.2 across the rows between them
+    // the P pad right of the M contact and the PB pad of MN27, on the lowest poly contact row, keep
+    // poly.2 diagonally
     let p_pad = tg + ct + licon / 2 + li_space + licon / 2;
     let n_top = nb(z.n) + z.n;
     let pb_row = (n_top + rule("licon.14"), n_top + rule("licon.14") + licon);
     let p_mid = pb_row.1 + ea + rule("poly.2") + l / 2;
     let p_row = (p_mid - licon / 2, p_mid + licon / 2);
     let fb = p_pad + 2 * pad + clear(rule("poly.2"), (p_row.0 - ea) - (pb_row.1 + ea));
-    // QI's pad on MN28 and MP25 keeps poly.2 from PB's pad beside it
+    // the QI pad of MN28 and MP25 keeps poly.2 from the PB pad beside it
     let qc = fb + free;
     let mc = qc + contacted;
     let oc = mc + apart;
@@ -389,8 +388,8 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("D", span(d_b, dcol + li_pad, l1));
     cv.poly_contact("D", cut(dcol, l1), false, true);
 
-    // PB: from MN11's column up to met1 at t2, clear of CLK's pad, on to a pad on MN18 and MP17, a pad
-    // beside MP22 and a pad under MN27
+    // PB: up to met1 at t2 clear of the CLK pad, then to pads on MN18 and MP17, beside MP22 and under
+    // MN27
     let m1_pad = licon / 2 + rule("m1.5");
     let pb_t2 = clk2 + 2 * m1_pad + rule("m1.2");
     cv.li("PB", span(pb_col, pb_t2, t2));
@@ -408,8 +407,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.mcon("PB", cut(fb, t2));
     cv.met1("PB", strap(cut(pb_t2, t2), cut(fb, t2)));
 
-    // P: MN18's and MP17's drains straight across, on met1 at t1 to a pad between the two gates it
-    // drives; MN21's poly rises beside PB's pad to it, MP26's comes down to it
+    // P: drains straight across, met1 at t1 to a pad between MN21 and MP26, whose poly jogs to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
     cv.mcon("P", cut(p_x, t1));
     cv.poly_contact("P", cut(p_pad, p_row), false, false);
@@ -422,7 +420,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly(Rect::new(p_pad, p_mid - l / 2, gp["MP26"].x1, p_mid + l / 2));
     cv.poly(Rect::new(gp["MP26"].x0, p_mid - l / 2, gp["MP26"].x1, gp["MP26"].y0));
 
-    // D at the transmission gate: both contacts joined by a column left of PB's pad, met1 at t4
+    // D at the transmission gate: contacts joined left of the PB pad, met1 at t4
     let d_tg = tg - ct;
     cv.li("D", Rect::new(d_col - licon / 2, n_li.0, d_tg + licon / 2, n_li.1));
     cv.li("D", column(d_col, n_li.0, p_li.1));
