@@ -15,7 +15,7 @@ struct Sizes {
     p_out: i64,
 }
 
-const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 420, n_out: 550, p_out: 840 };
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840 };
 
 fn dev(name: &str, model: Model, d: &str, g: &str, s: &str, w: i64) -> Device {
     let b = if model.is_p() { "VPB" } else { "VNB" };
@@ -60,8 +60,8 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN14", N, "x", "DB", "xb", z.n_stack),
         dev("MN15", N, "xb", "M", "y", z.n_stack),
         dev("MN16", N, "y", "CKD", "VGND", z.n_stack),
-        dev("MP17", P, "P", "PB", "VPWR", z.p),
-        dev("MN18", N, "P", "PB", "VGND", z.n),
+        dev("MP17", P, "P", "PB", "VPWR", z.p_out),
+        dev("MN18", N, "P", "PB", "VGND", z.n_out),
         // latch
         dev("MP19", P, "DB", "D", "VPWR", z.p),
         dev("MN20", N, "DB", "D", "VGND", z.n),
@@ -159,13 +159,15 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let mn15 = clk2 + apart;
     let mn14 = mn15 + free;
     let dcol = mn14 + apart;
-    let pb1 = dcol + contacted;
+    // MN18 and MP17 step up to their full width as MN16 does, which leaves room for the PB pad left of
+    // their gate, poly.2 clear of the D gate
+    let pb1 = dcol + contacted + step_off;
     // a pad set beside a contact column by this much keeps li.3 from the column's li
     let ct = l / 2 + rule("licon.11") + licon / 2;
     let step = licon + rule("li.3") - ct;
-    // the P contact moves out, clear of the PB pad
-    let p_out = step;
-    let p_x = pb1 + ct + p_out;
+    let pb_x = dcol + l / 2 + rule("poly.2") + pad;
+    let p_x = pb_x + licon + li_space;
+    let p_out = p_x - pb1 - ct;
     // latch strip: the D column passes left of the PB pad beside MP22
     let d_col = p_x + licon + li_space;
     let tg = d_col + licon + li_space + step;
@@ -200,7 +202,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MP10", ckd, z.p, sc, c, ["", "PB"], (step_off, 0)),
         ("MP9", clk2, z.p, c, c, ["PB", "VPWR"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
-        ("MP17", pb1, z.p, sc, c, ["", "P"], (0, p_out)),
+        ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
         ("MP26", fb, z.p, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
@@ -227,7 +229,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN15", mn15, z.n_stack, c, sh, ["y", ""], (0, 0)),
         ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (mn14 - mn15 - shared, 0)),
         ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
-        ("MN18", pb1, z.n, sc, c, ["", "P"], (0, p_out)),
+        ("MN18", pb1, z.n_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MN21", tg, z.n, c, sc, ["D", "M"], (0, 0)),
         ("MN27", fb, z.n, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MN28", qc, z.n, sh, sc, ["", "VGND"], (qc - fb - shared, 0)),
@@ -385,8 +387,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let d_b = pb_col + licon + li_space;
     cv.li("D", column(d_b, l1.0, t4.1));
     cv.mcon("D", cut(d_b, t4));
-    cv.li("D", span(d_b, dcol + li_pad, l1));
-    cv.poly_contact("D", cut(dcol, l1), false, true);
+    // the pad sits left of the gate, licon.9 plus psd.5a clear of MP17's wide diffusion
+    let d_pad = dcol + ct - rule("licon.9+psd.5a") - licon / 2;
+    cv.li("D", span(d_b, d_pad + li_pad, l1));
+    cv.poly_contact("D", cut(d_pad, l1), false, true);
 
     // PB: up to met1 at t2 clear of the CLK pad, then to pads on MN18 and MP17, beside MP22 and under
     // MN27
@@ -394,9 +398,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let pb_t2 = clk2 + 2 * m1_pad + rule("m1.2");
     cv.li("PB", span(pb_col, pb_t2, t2));
     cv.mcon("PB", cut(pb_t2, t2));
-    cv.poly_contact("PB", cut(pb1, l3), false, false);
-    cv.li("PB", column(pb1, l3.0 - li_pad, t2.1));
-    cv.mcon("PB", cut(pb1, t2));
+    cv.poly_contact("PB", cut(pb_x, l3), false, false);
+    cv.li("PB", column(pb_x, l3.0 - li_pad, t2.1));
+    cv.mcon("PB", cut(pb_x, t2));
     let pb_tg = tg - step;
     cv.poly_contact("PB", cut(pb_tg, l1), false, false);
     cv.poly(Rect::new(pb_tg, l1.0 - ea, gp["MP22"].x1, gp["MP22"].y0));
