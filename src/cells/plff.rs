@@ -309,10 +309,14 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("CKD", column(ckd, l3.0, l1.1));
     cv.poly_contact("CKD", cut(ckd, l3), false, false);
 
+    // a met1 strap between two mcons at the first one's row, m1.1 wide between their pads, which keeps the
+    // long parallel straps further apart
+    let strap = |a: Rect, b: Rect| {
+        let y = (a.y0 + a.y1) / 2;
+        Rect::new(a.cx(), y - rule("m1.1") / 2, b.cx(), y + rule("m1.1") / 2)
+    };
+
     // the stack between MN16 and MN11 is stretched to a free pitch, so its pads need not take turns
-    let m1 = |r: Rect| r.grow_xy(rule("m1.5"), rule("m1.4"));
-    // a met1 strap from one mcon's pad to another's, at the first one's row
-    let strap = |a: Rect, b: Rect| Rect::new(m1(a).x0, m1(a).y0, m1(b).x1, m1(a).y1);
     let y_n = ckd + ct;
     let x_n = mn12 + ct;
     let pb_n = clk2 + ct;
