@@ -1,9 +1,8 @@
 ob_plff_1 capture bench
 
-* D held this long after the rising edge (50% to 50%): the CKD fall at ss_100C_1v80 (212 ps) plus 108 ps,
-* which still lies inside P's pulse there (P falls at 354 ps); with 300 ps, 0 over 1 there takes more
-* than 110% of the settled CLK to Q
-.param hold_ps = 320
+* D held this long after the rising edge (50% to 50%): P's fall at ss_100C_1v80 (700 ps after the edge
+* on the extracted cell) plus 50 ps; the race cases fail there with 550 ps
+.param hold_ps = 750
 
 * supplies
 vpwr VPWR 0 {vdd}
@@ -11,18 +10,18 @@ vpb VPB 0 {vdd}
 vgnd VGND 0 0
 vnb VNB 0 0
 
-* clock, rising 50% points at 1.05n + k*2n
-vclk CLK 0 PULSE(0 {vdd} 1n 100p 100p 0.9n 2n)
+* clock, rising 50% points at 1.05n + k*2n, high for 1.3 ns so that the hold cases fall in the high phase
+vclk CLK 0 PULSE(0 {vdd} 1n 100p 100p 1.2n 2n)
 
 * data, with Q expected after each edge
 *   edge 0 1.05n: 0, sets the state
-*   edges 1 and 2: 1 and 0 with D set 1.55 ns before, the settled CLK to Q
-*   edges 3 to 8: 1 0 1 1 0 0 with D set mid low phase, and a 0-1-0 pulse on D while CLK is high after edge 7
+*   edges 1 and 2: 1 and 0 with D set 0.5 ns before, the settled CLK to Q
+*   edges 3 to 8: 1 0 1 1 0 0 with D set mid low phase, and a 0-1-0 pulse on D while CLK is high, 100 ps past hold_ps after edge 7
 *   edges 9 to 12: 1 over 0, 1 over 1, 0 over 1 and 0 over 0, D moving hold_ps after each edge
 *   edge 13: 1 over 0
-vd D 0 PWL(0 0 1.45n 0 1.55n {vdd} 3.45n {vdd} 3.55n 0
+vd D 0 PWL(0 0 2.5n 0 2.6n {vdd} 4.5n {vdd} 4.6n 0
 + 6.5n 0 6.6n {vdd} 8.5n {vdd} 8.6n 0 10.5n 0 10.6n {vdd} 14.5n {vdd} 14.6n 0
-+ 15.55n 0 15.65n {vdd} 15.85n {vdd} 15.95n 0
++ {15.0n + hold_ps*1p + 100p} 0 {15.1n + hold_ps*1p + 100p} {vdd} {15.3n + hold_ps*1p + 100p} {vdd} {15.4n + hold_ps*1p + 100p} 0
 + 18.5n 0 18.6n {vdd} {19.0n + hold_ps*1p} {vdd} {19.1n + hold_ps*1p} 0
 + 20.5n 0 20.6n {vdd} {21.0n + hold_ps*1p} {vdd} {21.1n + hold_ps*1p} 0
 + {23.0n + hold_ps*1p} 0 {23.1n + hold_ps*1p} {vdd}
