@@ -11,6 +11,7 @@ import energy_scratch  # noqa: E402
 import energy_split  # noqa: E402
 import flop_deck  # noqa: E402
 import ob_plff_1_clk_high  # noqa: E402
+import ob_plff_1_mismatch  # noqa: E402
 import setup_scratch  # noqa: E402
 
 # setup search
@@ -172,3 +173,19 @@ def test_the_split_adds_up_to_the_scratch_bench_supply_energy(tmp_path):
     assert total == pytest.approx(plain["vpwr_fj"], rel=0.01)
     assert sum(e for e, _ in booked.values()) == pytest.approx(total, rel=0.01)
     assert booked["q"][1] == {"qb"}
+
+
+# the mismatch spread
+
+def test_each_sample_turns_mismatch_on_with_its_own_seed():
+    text = "* ss\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 \n.temp 100\n"
+    got = ob_plff_1_mismatch.sample_header(text, 17)
+    assert ".param MC_MM_SWITCH=1\n" in got and ".option seed=17\n" in got
+    assert "MC_MM_SWITCH=0" not in got and "seed=1 " not in got
+
+
+def test_a_header_without_switch_or_seed_is_refused():
+    with pytest.raises(ob_plff_1_mismatch.MismatchError):
+        ob_plff_1_mismatch.sample_header(".option seed=1\n.temp 25\n", 2)
+    with pytest.raises(ob_plff_1_mismatch.MismatchError):
+        ob_plff_1_mismatch.sample_header(".param MC_MM_SWITCH=0\n.temp 25\n", 2)
