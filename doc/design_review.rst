@@ -80,8 +80,9 @@ signoff/pending.
      - A capture passes when Q reaches the expected value within 110% of the settled CLK to Q and
        does not cross VDD/2 again before the next active edge. A removal point passes when Q stays at
        the reset value until the next edge.
-     - pending: characteriser with its case that changes D inside the pulse (brief:characteriser),
-       ob_plff_1 (brief:ob_plff_1).
+     - benches/ob_plff_1_capture.sp judges every capture of ob_plff_1 this way and moves D at the stated
+       hold time of 750 ps; its hold cases fail at ss_100C_1v80 with 550 ps (doc/cells/ob_plff_1.md).
+       Pending: the characteriser's capture and removal criterion (brief:characteriser).
    * - R9
      - The integrated energy of an ideal source cancels over a cycle and drops the clock-pin energy.
      - medium
@@ -138,7 +139,9 @@ signoff/pending.
        each Liberty corner, writes them as min_pulse_width and counts their runs in the cell's budget.
      - pending: characteriser and Liberty (brief:min-pulse-width). For ob_tspcff_1 the case holds:
        the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
-       0.2 ns low phase (0.175 ns in the first drawing), which no setup or hold value shows.
+       0.2 ns low phase (0.175 ns in the first drawing), which no setup or hold value shows. For
+       ob_plff_1, benches/ob_plff_1_clk_high.py finds 361 ps of CLK high at ss_100C_1v80 as the
+       least that still writes both values (doc/cells/ob_plff_1.md).
    * - S3
      - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
        which it floats after D switches.

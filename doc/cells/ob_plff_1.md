@@ -191,8 +191,8 @@ ns. At commit 554b5e7, `benches/ob_plff_1_clk_high.py build/extracted/ob_plff_1.
 | 1 | 619.1 | 361.3 |
 | 0 | 611.1 | 224.6 |
 
-The shortest CLK high time of the cell at ss is therefore 361.3 ps, with a resolution of 1 ps. Liberty's min_pulse_width for
-CLK high is not characterised yet (brief:min-pulse-width).
+The shortest CLK high time of the cell at ss is therefore 361.3 ps, with a resolution of 1 ps.
+Liberty's min_pulse_width for CLK high is not characterised yet (brief:min-pulse-width).
 
 ## Energy
 
