@@ -71,6 +71,24 @@ pub fn names() -> Vec<&'static str> {
     vec!["ob_tspcff_1", "ob_tspcffrn_1", "ob_plff_1"]
 }
 
+/// a rising-edge D flip-flop with Q = D, cleared while an active-low reset is low
+pub fn dff_info(family: &'static str, reset: Option<&str>, storage: &[(&str, &'static str)]) -> CellInfo {
+    CellInfo {
+        family,
+        clock: Some("CLK".into()),
+        reset: reset.map(|r| r.to_string()),
+        ff: Some(Ff {
+            state: "IQ".into(),
+            state_n: "IQ_N".into(),
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+            clear: reset.map(|r| format!("!{r}")),
+        }),
+        functions: vec![("Q".into(), "IQ".into())],
+        storage: storage.iter().map(|(net, kind)| Storage { net: net.to_string(), kind }).collect(),
+    }
+}
+
 /// draws the cell and runs the internal check over it
 pub fn build(name: &str) -> Result<Cell, BuildError> {
     let cell = match name {
@@ -286,6 +304,16 @@ impl Canvas {
         let wide = Rect::new(r.x0.min(gx - margin), r.y0, r.x1.max(gx + margin), r.y1);
         self.li(net, wide);
         wide
+    }
+
+    /// rails, wells and markers, npc, and the pin labels
+    pub fn finish(&mut self, pins: &[&str]) -> Result<(), BuildError> {
+        self.frame();
+        self.npc()?;
+        for p in pins {
+            self.pin(p)?;
+        }
+        Ok(())
     }
 
     /// a port label on the net's li1 at a pin-grid point that the net covers

@@ -1,6 +1,6 @@
 //! pulsed-latch flip-flops
 
-use super::{supply_ports, BuildError, Canvas, Cell, CellInfo, Ff, Storage};
+use super::{dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
@@ -474,26 +474,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let clk_y = row::PIN_Y0 + 3 * row::PIN_DY;
     cv.reach_grid("CLK", column(clk1, clk_y - licon / 2, clk_y + licon / 2), true);
 
-    cv.frame();
-    cv.npc()?;
-    for p in ["CLK", "D", "Q"] {
-        cv.pin(p)?;
-    }
+    cv.finish(&["CLK", "D", "Q"])?;
 
-    let info = CellInfo {
-        family: "plff",
-        clock: Some("CLK".into()),
-        reset: None,
-        ff: Some(Ff {
-            state: "IQ".into(),
-            state_n: "IQ_N".into(),
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            clear: None,
-        }),
-        functions: vec![("Q".into(), "IQ".into())],
-        storage: vec![Storage { net: "M".into(), kind: "static" }, Storage { net: "QI".into(), kind: "static" }],
-    };
+    let info = dff_info("plff", None, &[("M", "static"), ("QI", "static")]);
     super::same_devices(name, &topo, &cv.drawn)?;
     Ok(Cell { topology: topo, layout: cv.layout, info })
 }

@@ -5,7 +5,7 @@
 //! Y = !X while CLK is high. Stage 3 is an n-latch (QB = !Y while CLK is high), and an inverter drives Q.
 //! X, Y and QB are dynamic.
 
-use super::{supply_ports, BuildError, Canvas, Cell, CellInfo, Ff, Storage};
+use super::{dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule};
@@ -279,30 +279,9 @@ pub fn ob_tspcff_1() -> Result<Cell, BuildError> {
     }
     cv.li("VPWR", column(c7 - ct, pt - z.p_out, row::HEIGHT));
 
-    cv.frame();
-    cv.npc()?;
-    for p in ["CLK", "D", "Q"] {
-        cv.pin(p)?;
-    }
+    cv.finish(&["CLK", "D", "Q"])?;
 
-    let info = CellInfo {
-        family: "tspc",
-        clock: Some("CLK".into()),
-        reset: None,
-        ff: Some(Ff {
-            state: "IQ".into(),
-            state_n: "IQ_N".into(),
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            clear: None,
-        }),
-        functions: vec![("Q".into(), "IQ".into())],
-        storage: vec![
-            Storage { net: "X".into(), kind: "dynamic" },
-            Storage { net: "Y".into(), kind: "dynamic" },
-            Storage { net: "QB".into(), kind: "dynamic" },
-        ],
-    };
+    let info = dff_info("tspc", None, &[("X", "dynamic"), ("Y", "dynamic"), ("QB", "dynamic")]);
     super::same_devices(name, &topo, &cv.drawn)?;
     Ok(Cell { topology: topo, layout: cv.layout, info })
 }
@@ -527,30 +506,9 @@ pub fn ob_tspcffrn_1() -> Result<Cell, BuildError> {
     }
     cv.li("VPWR", column(c9 - ct, pt - z.p_out, row::HEIGHT));
 
-    cv.frame();
-    cv.npc()?;
-    for p in ["CLK", "D", "RESET_B", "Q"] {
-        cv.pin(p)?;
-    }
+    cv.finish(&["CLK", "D", "RESET_B", "Q"])?;
 
-    let info = CellInfo {
-        family: "tspc",
-        clock: Some("CLK".into()),
-        reset: Some("RESET_B".into()),
-        ff: Some(Ff {
-            state: "IQ".into(),
-            state_n: "IQ_N".into(),
-            clocked_on: "CLK".into(),
-            next_state: "D".into(),
-            clear: Some("!RESET_B".into()),
-        }),
-        functions: vec![("Q".into(), "IQ".into())],
-        storage: vec![
-            Storage { net: "X".into(), kind: "dynamic" },
-            Storage { net: "Y".into(), kind: "dynamic" },
-            Storage { net: "QB".into(), kind: "dynamic" },
-        ],
-    };
+    let info = dff_info("tspc", Some("RESET_B"), &[("X", "dynamic"), ("Y", "dynamic"), ("QB", "dynamic")]);
     super::same_devices(name, &topo, &cv.drawn)?;
     Ok(Cell { topology: topo, layout: cv.layout, info })
 }
