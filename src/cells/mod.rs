@@ -6,7 +6,7 @@ use crate::geom::{Layout, Rect, Region};
 use crate::pcell::mos::Mos;
 use crate::pcell::ParamError;
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Device, Topology, Use};
+use crate::topo::{Device, Model, Topology, Use};
 
 #[derive(Clone, Debug)]
 pub struct Ff {
@@ -69,6 +69,24 @@ impl std::fmt::Display for BuildError {
 
 pub fn names() -> Vec<&'static str> {
     vec!["ob_tspcff_1", "ob_tspcffrn_1", "ob_plff_1"]
+}
+
+/// a device at L = poly.1a with its body on the well's supply pin
+pub fn dev(name: &str, model: Model, d: &str, g: &str, s: &str, w: i64) -> Device {
+    let b = if model.is_p() { "VPB" } else { "VNB" };
+    // an nfet under difftap.2 is the kit's special_nfet_01v8, allowed in a standard cell
+    let model = if model == Model::Nfet01v8 && w < rule("difftap.2") { Model::SpecialNfet01v8 } else { model };
+    Device {
+        name: name.into(),
+        model,
+        d: d.into(),
+        g: g.into(),
+        s: s.into(),
+        b: b.into(),
+        w,
+        l: rule("poly.1a"),
+        fingers: 1,
+    }
 }
 
 /// a rising-edge D flip-flop with Q = D, cleared while an active-low reset is low

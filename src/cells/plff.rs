@@ -1,10 +1,10 @@
 //! pulsed-latch flip-flops
 
-use super::{dff_info, supply_ports, BuildError, Canvas, Cell};
+use super::{dev, dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Device, Direction, Model, Topology, Use};
+use crate::topo::{Direction, Model, Topology, Use};
 
 /// device widths in nm, L is poly.1a everywhere
 struct Sizes {
@@ -16,23 +16,6 @@ struct Sizes {
 }
 
 const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840 };
-
-fn dev(name: &str, model: Model, d: &str, g: &str, s: &str, w: i64) -> Device {
-    let b = if model.is_p() { "VPB" } else { "VNB" };
-    // an nfet under difftap.2 is the kit's special_nfet_01v8, allowed in a standard cell
-    let model = if model == Model::Nfet01v8 && w < rule("difftap.2") { Model::SpecialNfet01v8 } else { model };
-    Device {
-        name: name.into(),
-        model,
-        d: d.into(),
-        g: g.into(),
-        s: s.into(),
-        b: b.into(),
-        w,
-        l: rule("poly.1a"),
-        fingers: 1,
-    }
-}
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
