@@ -57,3 +57,23 @@ Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhom
 The GDS run ended SIGNOFF OPEN with the capture and capture_long rows passed at all three corners, and
 the .mag run passed its drawn checks and both rows. The pcells run ended SIGNOFF OPEN as at 590ccf1.
 
+
+## Commit ece7489
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome11 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 4 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 16 | 0 |
+| tests | `cargo test`, pytest (65 passed, 2 listed misses) | 65 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault | 42 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 28 | 0 |
+| pcells | `signoff run signoff/pcells.toml` | 274 | 0 |
+| total | sum of the stages | 429 | 0 |
+
+The GDS run ended SIGNOFF OPEN for ob_tspcff_1, ob_tspcffrn_1 and ob_plff_1: lock, drc, abutment, lvs,
+pex, lef, original, spec (six rows), rebuilt, goals and faults passed, and routed, logic, liberty and arcs
+failed, each on signoff/pending. The faults check reported the pulse-delay patch caught by the pulse
+margin row. The .mag run passed its drawn checks and the six spec rows. The pcells run ended SIGNOFF OPEN
+as at 590ccf1.
