@@ -82,9 +82,11 @@ Four gates sit on CLK (MP1, MN2, MP9, MN11), and eight more on the chain nodes c
 gates switch at every clock. The six gates on P and PB (MP17, MN18, MN21, MP22, MP26, MN27) switch only
 when the latch is written. The schematic is cdl/ob_plff_1.cdl.
 
-The first drawing had MP17 and MN18 at 0.42 and 0.36 um and the stack nfets at 0.42 um. Extracted, its P
-rose too slowly to reach 90% at ff_125C_1v80 and its pulse cleared the latch's write pulse by only 1.31
-(tt) and 1.36 (ss), so the enable driver and the stack were widened to the sizes above (commit 52d822f).
+The first drawing (commit b246af5) had MP17 and MN18 at 0.42 and 0.36 um and the stack nfets at 0.42 um.
+On its netlist from `signoff extract signoff/obrine.toml ob_plff_1`, the pulse bench of that time (which
+took P's 10% to 90% edges) found that P never reached 90% at ff_125C_1v80 and that the pulse cleared the
+latch's write pulse by only 1.31 (tt) and 1.36 (ss). The enable driver and the stack were widened to the
+sizes above (commit 52d822f).
 
 ## Layout
 
@@ -165,8 +167,9 @@ time. capture_errors counts the failed captures and crossings; the spec row ob_p
 it at 0 at all three corners.
 
 The stated hold time is 750 ps: P falls 700 ps after the edge at ss_100C_1v80 on the extracted cell,
-plus 50 ps. At ss the hold cases fail with 550 ps (3 errors) and 450 ps (2 errors), and pass with 650 ps,
-so a race through the open latch fails the row. Sign-off figures at commit 6c38721:
+plus 50 ps. `benches/run_deck.sh` on the deck with hold_ps set to 450, 550 and 650, on the same
+netlist at ss, gives 2, 3 and 0 errors, so a race through the open latch fails the row. Sign-off figures
+at commit 6c38721:
 
 | figure | tt 25 C | ss 100 C | ff 125 C |
 |---|---|---|---|

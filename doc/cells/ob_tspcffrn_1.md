@@ -40,9 +40,10 @@ rises, Q stays 0 until the next rising edge:
 | CLK is high | Y is 0, so MP7 holds QB at 1 and MN9 is off. X may fall if D is 1, which does not move Y while CLK is high. The next rising edge captures D. |
 
 MN17 matters only while Y is still 1 at the moment RESET_B falls with CLK high. Without it, MP16 would
-work against MN8 and MN9 until Y discharges. The reset bench does not catch its removal. With MN17's gate
-tied to VPWR in the schematic, the bench gives 0 errors at tt, and only the reset-to-Q time with CLK high
-grows, from 146 ps to 160 ps.
+work against MN8 and MN9 until Y discharges. The reset bench does not catch its removal. A scratch run of
+`benches/run_deck.sh benches/ob_tspcffrn_1_reset.sp` at tt on the schematic with MN17's gate tied to VPWR
+(commit dcae7d4, the variant not committed) gave 0 errors, and only the reset-to-Q time with CLK high grew,
+from 146 ps to 160 ps.
 
 The dynamic nodes are those of ob_tspcff_1:
 
