@@ -6,8 +6,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 OBRINE := target/release/obrine
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+# output folders; build/lib and build/verilog make a rebuild that signoff compares with the committed views
+LIB_OUT ?= lib
+VERILOG_OUT ?= verilog
 
-.PHONY: library setup cells pcells views extract signoff signoff-mag signoff-pcells check clean
+.PHONY: library setup cells pcells views extract liberty verilog signoff signoff-mag signoff-pcells check clean
 
 library: setup cells pcells
 
@@ -37,6 +40,14 @@ views: cells
 
 extract: cells
 	signoff extract signoff/obrine.toml
+
+# every cell at tt_025C_1v80 and ss_100C_1v80, nproc runs at once, then one Liberty file a corner
+liberty: $(PYTHON) extract
+	PYTHONPATH=python $(PYTHON) -m obrine.char.build --out $(LIB_OUT)
+
+# behavioural models whose specify delays and limits come from the tt Liberty file
+verilog: $(PYTHON)
+	PYTHONPATH=python $(PYTHON) -m obrine.char.verilog lib/obrine__tt_025C_1v80.lib --out $(VERILOG_OUT)
 
 signoff: cells
 	signoff run signoff/obrine.toml

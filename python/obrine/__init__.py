@@ -1,0 +1,1 @@
+"""Obrine's Python side: characterisation and the views written from it."""

@@ -1,0 +1,1 @@
+"""Characterisation of the flip-flops, and the Liberty and Verilog views written from it."""
