@@ -1,0 +1,220 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from obrine.char import index, judge, measure, spice  # noqa: E402
+
+MARK = spice.MARK
+POINT = f"""ngspice 12 -> reset
+Reset re-loads circuit ob_tspcff_1 characterisation at tt_025C_1v80
+
+Circuit: ob_tspcff_1 characterisation at tt_025C_1v80
+
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+ngspice 13 -> tran 1p 1.2e-08 0 5p
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1634
+ngspice 14 -> meas tran t_cross when v(Q)=0.9 rise=1 from=5e-09
+t_cross             =  5.141000e-09
+ngspice 15 -> meas tran t_recross when v(Q)=0.9 cross=2 from=5e-09
+
+Error: measure  t_recross  when(WHEN) : out of interval
+ meas tran t_recross when v(Q)=0.9 cross=2 from=5e-09 failed!
+
+ngspice 16 -> echo {MARK}
+{MARK}
+"""
+COMMANDS = {"reset", "tran 1p 1.2e-08 0 5p", "meas tran t_cross when v(Q)=0.9 rise=1 from=5e-09",
+            "meas tran t_recross when v(Q)=0.9 cross=2 from=5e-09"}
+NAMES = {"t_cross", "t_recross"}
+
+
+def log(tmp_path, text):
+    path = tmp_path / "ngspice.log"
+    path.write_text(text)
+    return path
+
+
+# the log reader
+
+def test_a_point_reads_its_measures_and_an_expected_failure_as_none(tmp_path):
+    got = spice.read_log(log(tmp_path, POINT), 0, COMMANDS, NAMES, {"t_recross"})
+    assert got == {"t_cross": 5.141e-09, "t_recross": None}
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.read_log(tmp_path / "ngspice.log", 0, COMMANDS, NAMES, {"t_recross"})
+
+
+def test_a_log_that_ends_before_the_mark_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="mark"):
+        spice.read_log(log(tmp_path, POINT.replace(f"{MARK}\n", "")), 0, COMMANDS, NAMES, {"t_recross"})
+
+
+def test_a_garbled_measure_line_fails(tmp_path):
+    for garbled in ("t_cross             =  5.14.1e-09", "t_cross             =  5.141e-09 x",
+                    "t_cross             = "):
+        with pytest.raises(spice.SpiceError, match="unparsed"):
+            spice.read_log(log(tmp_path, POINT.replace("t_cross             =  5.141000e-09", garbled)),
+                           0, COMMANDS, NAMES, {"t_recross"})
+
+
+def test_a_failed_measure_that_no_search_expects_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="t_recross failed"):
+        spice.read_log(log(tmp_path, POINT), 0, COMMANDS, NAMES, set())
+
+
+def test_a_measure_that_is_not_printed_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no value for v_end"):
+        spice.read_log(log(tmp_path, POINT), 0, COMMANDS, NAMES | {"v_end"}, {"t_recross"})
+
+
+def test_an_unknown_line_fails(tmp_path):
+    warned = POINT.replace("No. of Data Rows", "Warning: timestep too small\nNo. of Data Rows")
+    with pytest.raises(spice.SpiceError, match="unparsed line: Warning"):
+        spice.read_log(log(tmp_path, warned), 0, COMMANDS, NAMES, {"t_recross"})
+
+
+def test_a_point_reads_from_its_own_start(tmp_path):
+    earlier = POINT.replace("5.141000e-09", "9.999000e-09")
+    path = log(tmp_path, earlier + POINT)
+    got = spice.read_log(path, len(earlier.encode()), COMMANDS, NAMES, {"t_recross"})
+    assert got["t_cross"] == 5.141e-09
+
+
+# stimulus
+
+def test_a_narrow_pulse_is_a_triangle_that_crosses_half_at_its_width():
+    wave = measure.Wave(0.0)
+    wave.pulse(5.0, 0.2, 1.8, 1.0)
+    (t0, v0), (t1, v1), (t2, v2), (t3, v3) = wave.points
+    assert (t1, v1, v3) == (4.5, 0.0, 0.0) and t3 == pytest.approx(5.7)
+    assert t2 == pytest.approx(5.1) and v2 == pytest.approx(1.8 * 0.6)
+    rising = t1 + (0.9 - v1) * (t2 - t1) / (v2 - v1)
+    falling = t2 + (v2 - 0.9) * (t3 - t2) / (v2 - v3)
+    assert rising == pytest.approx(5.0) and falling == pytest.approx(5.2)
+
+
+def test_a_wide_pulse_keeps_its_level_between_ramps():
+    wave = measure.Wave(1.8)
+    wave.pulse(5.0, 2.0, 0.0, 1.0)
+    assert wave.points[1:] == [(4.5, 1.8), (5.5, 0.0), (6.5, 0.0), (7.5, 1.8)]
+
+
+def test_ramps_out_of_order_are_refused():
+    wave = measure.Wave(0.0)
+    wave.move(5.0, 1.8, 1.0)
+    with pytest.raises(measure.CharError, match="overlaps"):
+        wave.move(5.9, 0.0, 1.0)
+
+
+# the cell and its netlist
+
+def described(tmp_path, ports):
+    pins = [("CLK", "input"), ("D", "input"), ("VGND", "inout"), ("VNB", "inout"), ("VPB", "inout"),
+            ("VPWR", "inout"), ("Q", "output")]
+    description = {
+        "cell": "ob_case_1",
+        "pins": [{"name": n, "direction": d, "use": "signal"} for n, d in pins],
+        "ff": {"clear": None, "clocked_on": "CLK", "next_state": "D", "state": "IQ", "state_n": "IQ_N"},
+    }
+    (tmp_path / "ob_case_1.json").write_text(json.dumps(description))
+    (tmp_path / "ob_case_1.spice").write_text(f".subckt ob_case_1 {ports}\n.ends ob_case_1\n")
+    return tmp_path / "ob_case_1.json", tmp_path / "ob_case_1.spice"
+
+
+def test_a_netlist_with_the_description_pins_is_taken(tmp_path):
+    cell = measure.Cell("ob_case_1", *described(tmp_path, "CLK D VGND VNB VPB VPWR Q"))
+    assert cell.inputs == ["CLK", "D"] and cell.reset is None
+
+
+@pytest.mark.parametrize("ports", ["D CLK VGND VNB VPB VPWR Q", "CLK D VGND VNB VPB VPWR Q QN", "CLK D VGND VNB VPB VPWR"])
+def test_a_netlist_whose_ports_differ_from_the_description_is_refused(tmp_path, ports):
+    with pytest.raises(measure.CharError, match="ports"):
+        measure.Cell("ob_case_1", *described(tmp_path, ports))
+
+
+# the greatest over cases, wherever the characteriser picks one
+
+class Fixed(measure.Characteriser):
+    def __init__(self):
+        self.index = {"constraint_clk_slew": [0.01, 0.5, 1.5]}
+
+
+@pytest.mark.parametrize("found", [{1: 0.30, 0: 0.20}, {1: 0.20, 0: 0.30}])
+def test_the_least_width_is_the_greatest_over_cases_in_either_order(found):
+    assert Fixed().least_width(lambda slew, case: found[case] + slew, (1, 0)) == 1.8
+    assert Fixed().least_width(lambda slew, case: found[case] + slew, (0, 1)) == 1.8
+
+
+# the kit's index
+
+def test_the_index_is_dfxtp_1s_and_ss_names_its_1v60_source():
+    tt, source = index.read("tt_025C_1v80")
+    assert [len(tt[k]) for k in ("slew", "load", "constraint_clk_slew", "constraint_d_slew")] == [7, 7, 3, 3]
+    assert tt["slew"][0] == 0.01 and tt["load"][-1] == 0.162058
+    assert "tt_025C_1v80.lib" in source
+    ss, source = index.read("ss_100C_1v80")
+    assert ss["slew"][-1] == 5.0 and "ss_100C_1v60.lib" in source and "no ss_100C_1v80 Liberty" in source
+
+
+# a second simulation: the capture bench on the same netlist
+
+def test_clk_to_q_agrees_with_the_capture_bench(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    netlist = ROOT / "cdl" / "ob_tspcff_1.cdl"
+    description = ROOT / "build" / "cells" / "ob_tspcff_1.json"
+    if not description.is_file():
+        pytest.fail(f"{description} is missing; run make cells")
+
+    bench = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), str(ROOT / "benches" / "ob_tspcff_1_capture.sp"),
+                            str(netlist), "ob_tspcff_1", "tt"], capture_output=True, text=True)
+    assert bench.returncode == 0, bench.stderr
+    found = {k: float(v) * 1e9 for k, v in re.findall(r"^(clk_to_q_\w+)\s*=\s*(\S+)", bench.stdout, re.M)}
+
+    # the bench's 100 ps 0-100% ramps and 5 fF, through the point that fills the delay tables
+    cell = measure.Cell("ob_tspcff_1", description, netlist)
+    characteriser = measure.Characteriser(cell, "tt_025C_1v80", tmp_path / "char", budget=2)
+    characteriser.start()
+    try:
+        characteriser.leakage = characteriser.measure_leakage()
+        point = characteriser.delay_point(0.1 * measure.SWING, 0.005)
+    finally:
+        characteriser.session.close()
+    assert point["cell_rise"] == pytest.approx(found["clk_to_q_rise"], rel=0.02)
+    assert point["cell_fall"] == pytest.approx(found["clk_to_q_fall"], rel=0.02)
+
+
+# leakage states and their conditions
+
+class Described(measure.Characteriser):
+    def __init__(self, reset):
+        self.cell = type("cell", (), {"reset": reset, "inputs": ["CLK", "D"] + ([reset] if reset else []),
+                                      "name": "ob_case_1"})()
+
+
+def test_every_state_is_held_once_and_the_reset_holds_q_at_0():
+    plain, reset = Described(None), Described("RESET_B")
+    whens = [plain.when(**s) for s in plain.states()]
+    assert len(whens) == len(set(whens)) == 8 and "!CLK&!D&!Q" in whens
+    whens = [reset.when(**s) for s in reset.states()]
+    assert len(whens) == len(set(whens)) == 12 and "CLK&D&!RESET_B&!Q" in whens
+    assert not any("!RESET_B&Q" in w for w in whens)
+
+
+def test_a_condition_on_a_pin_the_cell_lacks_is_refused():
+    with pytest.raises(measure.CharError, match="RESET_B"):
+        Described(None).when(CLK=1, RESET_B=0)
