@@ -218,3 +218,11 @@ def test_every_state_is_held_once_and_the_reset_holds_q_at_0():
 def test_a_condition_on_a_pin_the_cell_lacks_is_refused():
     with pytest.raises(measure.CharError, match="RESET_B"):
         Described(None).when(CLK=1, RESET_B=0)
+
+
+def test_a_transient_that_stalls_on_its_step_is_told_apart(tmp_path):
+    stalled = POINT.replace("No. of Data Rows : 1634\n", "No. of Data Rows : 1634\ndoAnalyses: TRAN:  Timestep too small; "
+                            "time = 2.67708e-08, timestep = 6.25e-24: trouble with node \"vd#branch\"\n\n"
+                            "tran simulation(s) aborted\n")
+    with pytest.raises(spice.StepError):
+        spice.read_log(log(tmp_path, stalled), 0, COMMANDS, NAMES, {"t_recross"})

@@ -28,6 +28,7 @@ CONSTRAINT_LOAD = 0.005
 LEAKAGE_HOLD = 1000.0
 LEAKAGE_WINDOW = 500.0
 LEAKAGE_STEP_PS = 1000
+STEP_RETRIES = 20
 TAIL = 0.001  # past the last measured instant, which rounding would otherwise put outside the run
 
 
@@ -182,6 +183,7 @@ class Characteriser:
         self.budget = budget if budget is not None else self.plan()
         self.session = None
         self.settled = {}
+        self.retries = 0
 
     def plan(self):
         """transients of every stage, the cell's budget"""
@@ -191,7 +193,7 @@ class Characteriser:
             searches += 2 * 9 + 6
             delays += 49
         inputs = len(self.cell.inputs)
-        return 1 + inputs + delays + searches * (STEPS + 2) + inputs * 7
+        return 1 + inputs + delays + searches * (STEPS + 2) + inputs * 7 + STEP_RETRIES
 
     def start(self):
         self.session = spice.Session(self.folder, deck(self.cell, self.corner), self.budget)
@@ -206,8 +208,17 @@ class Characteriser:
         commands = ["reset"]
         for pin in self.cell.inputs:
             commands.append(f"alter @v{pin.lower()}[pwl] = [ {waves[pin].vector()} ]")
-        commands += [f"alter cload = {load * 1e-12:.6e}", f"tran 1p {seconds(stop + TAIL)} 0 {max_step}p"]
-        got = self.session.point(commands, measures, allowed)
+        commands.append(f"alter cload = {load * 1e-12:.6e}")
+        try:
+            got = self.session.point(commands + [f"tran 1p {seconds(stop + TAIL)} 0 {max_step}p"], measures, allowed)
+        except spice.StepError:
+            # ngspice 45 can stall at a PWL corner that falls just beside one of its own steps (seen at
+            # 26.77083333 ns on a 5 ps step); the same point runs once more on a 4/5 step
+            self.retries += 1
+            if self.retries > STEP_RETRIES:
+                raise
+            got = self.session.point(commands + [f"tran 1p {seconds(stop + TAIL)} 0 {max_step * 0.8:g}p"],
+                                     measures, allowed)
         # times come back in ns, every other measure as ngspice gives it
         return {k: v * 1e9 if v is not None and k.startswith("t") else v for k, v in got.items()}
 

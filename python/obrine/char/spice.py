@@ -27,10 +27,15 @@ PROMPT_RE = re.compile(r"(?:ngspice \d+ -> )?(.*)")
 MEASURE_RE = re.compile(r"(\w+)\s+=\s+(\S+)(?:\s+(?:from|targ)=\s*\S+\s+(?:to|trig)=\s*\S+)?")
 FAILED_RE = re.compile(r"Error: measure\s+(\w+)\s+\S+ : .*")
 FAILED_TAIL_RE = re.compile(r"meas \w+ (\w+) .* failed!")
+STEP_RE = re.compile(r"doAnalyses: TRAN:  Timestep too small; .*")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+class StepError(SpiceError):
+    """ngspice gave up a transient on too small a step"""
 
 
 def read_log(path, start, commands, names, allowed=()):
@@ -59,6 +64,8 @@ def read_log(path, start, commands, names, allowed=()):
             except ValueError:
                 raise SpiceError(f"{path}: unparsed measure: {line}")
             continue
+        if STEP_RE.fullmatch(line):
+            raise StepError(f"{path}: {line}")
         m = FAILED_RE.fullmatch(line) or FAILED_TAIL_RE.fullmatch(line)
         if m and m.group(1) in names:
             failed.add(m.group(1))
