@@ -28,7 +28,7 @@ CONSTRAINT_LOAD = 0.005
 LEAKAGE_HOLD = 1000.0
 LEAKAGE_WINDOW = 500.0
 LEAKAGE_STEP_PS = 1000
-STEP_RETRIES = 20
+STEP_RETRIES = 60
 TAIL = 0.001  # past the last measured instant, which rounding would otherwise put outside the run
 
 
