@@ -154,9 +154,37 @@ class Fixed(measure.Characteriser):
 
 
 @pytest.mark.parametrize("found", [{1: 0.30, 0: 0.20}, {1: 0.20, 0: 0.30}])
-def test_the_least_width_is_the_greatest_over_cases_in_either_order(found):
-    assert Fixed().least_width(lambda slew, case: found[case] + slew, (1, 0)) == 1.8
-    assert Fixed().least_width(lambda slew, case: found[case] + slew, (0, 1)) == 1.8
+def test_the_least_width_at_each_slew_is_the_greatest_over_cases_in_either_order(found):
+    assert Fixed().least_width(lambda slew, case: found[case] + slew, (1, 0)) == [0.31, 0.8, 1.8]
+    assert Fixed().least_width(lambda slew, case: found[case] + slew, (0, 1)) == [0.31, 0.8, 1.8]
+
+
+class Removal(measure.Characteriser):
+    """a flop whose reset may be released from limit[pulsed] after the edge on, pulsed when CLK rose
+    before the edge under test"""
+
+    def __init__(self, limit):
+        self.cell = type("cell", (), {"reset": "RESET_B", "inputs": ["CLK", "D", "RESET_B"], "name": "ob_case_1"})()
+        self.vdd, self.half, self.limit, self.runs = 1.8, 0.9, limit, []
+
+    def run(self, waves, load, stop, measures, allowed=(), max_step=measure.MAX_STEP_PS):
+        def rises(wave):
+            return [(start + end) / 2 for (start, low), (end, high) in zip(wave.points, wave.points[1:]) if high > low]
+
+        edges = rises(waves["CLK"])
+        pulsed = len(edges) > 1
+        release = rises(waves["RESET_B"])[0] - edges[-1]
+        self.runs.append(pulsed)
+        return {"v_before": 0.0, "t_cross": None if release >= self.limit[pulsed] else edges[-1] + 0.1}
+
+
+@pytest.mark.parametrize("limit", [{True: -0.36, False: -0.34}, {True: -0.34, False: -0.36}])
+def test_removal_is_the_greater_of_the_two_histories_in_either_order(limit):
+    removal = Removal(limit)
+    found = removal.removal(0.3, 0.006)
+    assert set(removal.runs) == {True, False}
+    span = (0.3 + 0.006) / measure.SWING + measure.LONG
+    assert -0.34 <= found <= -0.34 + 2 * span / 2 ** measure.STEPS
 
 
 # the kit's index

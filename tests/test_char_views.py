@@ -158,8 +158,14 @@ def test_liberty_power_leakage_and_pulse_width(written):
     assert cell.number("cell_leakage_power") == given["cell_leakage_power"]
     states = {group.get("when"): group.number("value") for group in cell.groups("leakage_power")}
     assert states == {entry["when"]: entry["value"] for entry in given["leakage"]}
-    high = timing(cell, "CLK", "min_pulse_width", "CLK")
-    assert high.group("rise_constraint").table()[2] == [[0.21]] and high.group("fall_constraint").table()[2] == [[0.17]]
+    grid = kit.read_kit(TT).grid()
+    template = library.group("lu_table_template", "constraint_3_0_1")
+    assert template.get("variable_1") == "related_pin_transition" and template.get("variable_2") is None
+    assert template.numbers("index_1") == grid.constraint_related
+    for pin, level, kind in (("CLK", "high", "rise_constraint"), ("CLK", "low", "fall_constraint"), ("RESET_B", "low", "fall_constraint")):
+        width = timing(cell, pin, "min_pulse_width", pin).group(kind)
+        assert width.name == "constraint_3_0_1"
+        assert width.table() == (grid.constraint_related, [], [given["min_pulse_width"][pin][level]])
     assert not timing(cell, "RESET_B", "min_pulse_width", "RESET_B").groups("rise_constraint")
     for entry in given["internal_power"]:
         found = [group for group in cell.group("pin", entry["pin"]).groups("internal_power")
@@ -227,8 +233,11 @@ def broken(tmp_path, change):
     lambda data: data["pins"].pop("CLK"),
     lambda data: data["leakage"][0].__setitem__("when", "!CLK&!X"),
     lambda data: data["min_pulse_width"]["CLK"].pop("low"),
+    lambda data: data["min_pulse_width"]["CLK"].__setitem__("high", 0.21),
+    lambda data: data["min_pulse_width"]["RESET_B"]["low"].pop(),
 ], ids=["no clock arc", "no hold", "six rows", "nan", "no rise_transition", "clear with a rise",
-        "load index", "constraint axes", "corner", "no CLK capacitance", "unknown pin", "no CLK low width"])
+        "load index", "constraint axes", "corner", "no CLK capacitance", "unknown pin", "no CLK low width",
+        "one CLK high width", "two RESET_B low widths"])
 def test_liberty_refuses_bad_results(tmp_path, change):
     with pytest.raises(ViewError):
         liberty.write_library(TT, CELLS, tmp_path / "lib", broken(tmp_path / "char", change), DESCRIBED)
@@ -282,6 +291,7 @@ def test_verilog_delays_are_the_centre_entries(models, written):
     assert [float(value) for value in checks["posedge RESET_B", "posedge CLK"]] == [
         round(recovery["rise_constraint"][1][1], 3), round(removal["rise_constraint"][1][1], 3)]
     assert {edge: float(value) for edge, value in widths.items()} == {"posedge CLK": 0.21, "negedge CLK": 0.17, "negedge RESET_B": 0.26}
+    assert text.count("centre entry, index 2 of 3 (CLK slew 0.5 ns)") == 2 and "index 2 of 3 (RESET_B slew 0.5 ns)" in text
     assert "index 2 of 3 by 2 of 3 (CLK slew 0.5 ns, D slew 0.5 ns)" in text
 
 

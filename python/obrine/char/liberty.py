@@ -32,7 +32,7 @@ TIMING_ORDER = ("rising_edge", "clear", "setup_rising", "hold_rising", "recovery
 
 # our own templates take the place of the kit's, whose indices are only placeholders
 REPLACED_TEMPLATES = ("power_inputs_1", "power_outputs_1", "constraint_3_0_1", "del_1_7_7", "vio_3_3_1")
-DELAY_TEMPLATE, CONSTRAINT_TEMPLATE = "del_1_7_7", "vio_3_3_1"
+DELAY_TEMPLATE, CONSTRAINT_TEMPLATE, PULSE_TEMPLATE = "del_1_7_7", "vio_3_3_1", "constraint_3_0_1"
 # rows by the related pin's slew, as the template's index_1
 CONSTRAINT_ORIENTATION = {"index_1": "constraint_clk_slew", "index_2": "constraint_d_slew"}
 OUTPUT_POWER_TEMPLATE, INPUT_POWER_TEMPLATE = "power_outputs_1", "power_inputs_1"
@@ -186,6 +186,7 @@ def templates(grid):
         ("lu_table_template", DELAY_TEMPLATE, ("input_net_transition", "total_output_net_capacitance"), (grid.slew, grid.load)),
         ("lu_table_template", CONSTRAINT_TEMPLATE, ("related_pin_transition", "constrained_pin_transition"),
          (grid.constraint_related, grid.constraint_constrained)),
+        ("lu_table_template", PULSE_TEMPLATE, ("related_pin_transition",), (grid.constraint_related,)),
     ):
         group = Group(kind, [name])
         for at, variable in enumerate(variables, 1):
@@ -444,13 +445,15 @@ class CellView:
                 continue
             if not isinstance(given, dict) or set(given) != set(levels):
                 raise ViewError(f"{self.where}: min_pulse_width of {pin} must give {' and '.join(levels)}")
+            # by the pin's own slew, on the index of CLK in the constraint tables
             group = Group("timing", [])
             group.add(text_attribute("related_pin", pin))
             group.add(text_attribute("timing_type", "min_pulse_width"))
+            related = self.grid.constraint_related
             for level in ("high", "low"):
                 if level in levels:
-                    value = finite(given[level], f"{self.where}: min_pulse_width {pin} {level}")
-                    group.add(table(PULSE_TABLES[level], "scalar", (), [[value]]))
+                    values = vector(given[level], len(related), f"{self.where}: min_pulse_width {pin} {level}")
+                    group.add(table(PULSE_TABLES[level], PULSE_TEMPLATE, (related,), [values]))
             found.append((pin, group))
         return found
 

@@ -190,7 +190,7 @@ class Characteriser:
         searches = 4 * 9 + 6 + 6
         delays = 49
         if self.cell.reset:
-            searches += 2 * 9 + 6
+            searches += 3 * 9 + 6
             delays += 49
         inputs = len(self.cell.inputs)
         return 1 + inputs + delays + searches * (STEPS + 2) + inputs * 7 + STEP_RETRIES
@@ -405,9 +405,11 @@ class Characteriser:
         return first, edge, stop
 
     def clock(self, first, edge, ramp):
+        """CLK pulses at first, unless it is None, and at edge"""
         clk = Wave(0.0)
-        clk.move(first, self.vdd, ramp)
-        clk.move(first + ramp + LONG, 0.0, ramp)
+        if first is not None:
+            clk.move(first, self.vdd, ramp)
+            clk.move(first + ramp + LONG, 0.0, ramp)
         clk.move(edge, self.vdd, ramp)
         clk.move(edge + ramp + LONG, 0.0, ramp)
         return clk
@@ -461,7 +463,15 @@ class Characteriser:
         return self.search(point, -span, span)[0]
 
     def removal(self, clk_slew, reset_slew):
-        """least time from the edge to the reset's release that keeps Q at 0 until the next edge"""
+        """least time from the edge to the reset's release that keeps Q at 0 until the next edge, the
+        greater of the two histories"""
+        # a clock pulse under the reset discharges the dynamic node y and the operating point does not,
+        # so either history can give the later release
+        found = {pulsed: self.removal_after(clk_slew, reset_slew, pulsed) for pulsed in (True, False)}
+        return judge.greatest(found)[1]
+
+    def removal_after(self, clk_slew, reset_slew, pulsed):
+        """removal with CLK pulsed once under the reset before the edge, or held low from the operating point"""
         rc, rr = clk_slew / SWING, reset_slew / SWING
         span = rc + rr + LONG
         first, edge, stop = self.constraint_timeline(rc, rr, span)
@@ -471,7 +481,8 @@ class Characteriser:
         def passes(offset):
             reset = Wave(0.0)
             reset.move(edge + offset, self.vdd, rr)
-            waves = {"CLK": self.clock(first, edge, rc), "D": Wave(self.vdd), self.cell.reset: reset}
+            clk = self.clock(first if pulsed else None, edge, rc)
+            waves = {"CLK": clk, "D": Wave(self.vdd), self.cell.reset: reset}
             measures = {"v_before": f"find v(Q) at={seconds(start)}", "t_cross": self.crossing(self.half, "cross", start)}
             got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross",))
             self.rail(got["v_before"], 0, f"before the removal edge at {edge:.4f} ns")
@@ -545,9 +556,9 @@ class Characteriser:
         return self.search(point, 0.0, wide)[0]
 
     def least_width(self, search, cases):
-        """the greatest least width over the constraint slews and the cases"""
-        found = {(slew, case): search(slew, case) for slew in self.index["constraint_clk_slew"] for case in cases}
-        return round(judge.greatest(found)[1], 6)
+        """[least width at each constraint slew of the related pin], each the greatest over the cases"""
+        return [round(judge.greatest({case: search(slew, case) for case in cases})[1], 6)
+                for slew in self.index["constraint_clk_slew"]]
 
     # leakage, pin capacitance and the inputs' internal energy
 

@@ -152,7 +152,8 @@ class CellModel:
                 for edge, table, level in (("posedge", "rise_constraint", "high"), ("negedge", "fall_constraint", "low")):
                     if pulse.groups(table):
                         width = centre(pulse.group(table), f"{self.name} {pin} min_pulse_width")
-                        found += [f"        // least {level} pulse of {pin}: min_pulse_width {table}, a single value",
+                        found += [f"        // least {level} pulse of {pin}: min_pulse_width {table}, its table's centre entry, "
+                                  f"{self.place(width, 3, pin)}",
                                   f"        $width({edge} {pin}, {ns(width[0])});"]
         found.append("    endspecify")
         return found if len(found) > 2 else []
@@ -165,6 +166,10 @@ class CellModel:
 
     def place(self, entry, size, pin=None):
         _, row, column, first, second = entry
+        if row is None:
+            return "a single value"
+        if column is None:
+            return f"index {row + 1} of {size} ({pin} slew {first:g} ns)"
         if size == 7:
             return f"index {row + 1} of 7 by {column + 1} of 7 (slew {first:g} ns, load {second:g} pF)"
         return f"index {row + 1} of 3 by {column + 1} of 3 ({self.clock} slew {first:g} ns, {pin} slew {second:g} ns)"
