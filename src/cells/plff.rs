@@ -85,10 +85,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let contacted = l + 2 * rule("licon.11") + licon;
     let apart = l + 2 * end + rule("difftap.3");
     let margin = l / 2 + end + rule("difftap.3") / 2;
-    // a gate pitch at which two poly pads side by side keep poly.2, and the stretch of a shared
-    // contact that reaches it
+    // gate centre to the centre of its contact
+    let ct = l / 2 + rule("licon.11") + licon / 2;
+    // a gate pitch at which two poly pads side by side keep poly.2
     let free = licon + 2 * rule("licon.8") + rule("poly.2");
-    let open_c = free - contacted;
 
     // narrow nfets keep the top edge of a difftap.2 device, which keeps their contacts clear of the rail
     let nb = |w: i64| row::NDIFF_Y0 + (rule("difftap.2") - w).max(0);
@@ -124,29 +124,30 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         (dx + row::GRID - 1) / row::GRID * row::GRID
     };
 
-    // gate columns, left to right; the first leaves room for c1 to step out around CLK's pad
-    let clk1 = margin.max(licon / 2 + rule("li.3") + licon + rule("li.3") / 2);
-    let c1g = clk1 + contacted;
-    let mp3 = c1g + shared;
-    let mn7 = c1g + apart;
-    let c2g = mn7 + shared;
+    // gate columns, left to right: the chain runs from CKD at the cell side back to its CLK stage, which
+    // sits beside the pulse gate's CLK so that one poly bar carries the clock
+    let ckd = margin;
     // MN16 keeps poly.7 of full-width diffusion from where MN8's narrower strip steps up to it
     let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
-    let ckd = c2g + contacted + step_off;
-    // MN13's pad sits two rows over CKD's; MN12's, on the row over x's drop, keeps poly.2 from MN13's
-    // across the row between them
-    let mn13 = ckd + contacted;
+    let c2g = ckd + contacted + step_off;
+    let mn7 = c2g + shared;
+    let c1g = mn7 + apart;
+    let mp3 = c1g - shared;
+    let clk1 = c1g + contacted;
+    let clk2 = clk1 + apart;
+    // the branch pads share one npc box, which reaches up to DB's pad over the p row and must stay
+    // licon.4 clear of MP9's VPWR contact. MN12's pad, on the row over x's drop, keeps poly.2 from
+    // MN13's two rows higher.
+    let mn12 = clk2 + free.max(ct + licon + rule("licon.4") + rule("licon.9"));
     let pad = licon / 2 + rule("licon.8");
-    let mn12 = mn13 + 2 * pad + clear(rule("poly.2"), low_gap);
-    let clk2 = mn12 + free;
-    let mn15 = clk2 + apart;
+    let mn13 = mn12 + 2 * pad + clear(rule("poly.2"), low_gap);
+    let mn15 = mn13 + contacted;
     let mn14 = mn15 + free;
     let dcol = mn14 + apart;
     // MN18 and MP17 step up to their full width as MN16 does, which leaves room for the PB pad left of
     // their gate, poly.2 clear of the D gate
     let pb1 = dcol + contacted + step_off;
     // a pad set beside a contact column by this much keeps li.3 from the column's li
-    let ct = l / 2 + rule("licon.11") + licon / 2;
     let step = licon + rule("li.3") - ct;
     let pb_x = dcol + l / 2 + rule("poly.2") + pad;
     let p_x = pb_x + licon + li_space;
@@ -178,12 +179,12 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // p row
     let mut gp = std::collections::HashMap::new();
     for (dname, col, w, left, right, nets, stretch) in [
-        ("MP1", clk1, z.p, c, sc, ["c1", "VPWR"], (0, 0)),
-        ("MP4", c1g, z.p, sc, sh, ["", ""], (0, 0)),
-        ("MP3", mp3, z.p, sh, c, ["", "c2"], (0, 0)),
-        ("MP6", c2g, z.p, c, sc, ["CKD", "VPWR"], (0, 0)),
-        ("MP10", ckd, z.p, sc, c, ["", "PB"], (step_off, 0)),
-        ("MP9", clk2, z.p, c, c, ["PB", "VPWR"], (0, 0)),
+        ("MP10", ckd, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
+        ("MP6", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
+        ("MP3", mp3, z.p, c, sh, ["c2", ""], (0, 0)),
+        ("MP4", c1g, z.p, sh, sh, ["", ""], (0, 0)),
+        ("MP1", clk1, z.p, c, c, ["VPWR", "c1"], (0, 0)),
+        ("MP9", clk2, z.p, c, c, ["VPWR", "PB"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
         ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
@@ -200,16 +201,18 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
 
     // n row
     let mut gn = std::collections::HashMap::new();
+    // MN16's full-width diffusion runs poly.7 past its gate, to the centre of MN8's VGND contact
+    let reach = rule("poly.7") - rule("poly.2") / 2;
     for (dname, col, w, left, right, nets, stretch) in [
-        ("MN2", clk1, z.n, c, sc, ["c1", "VGND"], (0, 0)),
-        ("MN5", c1g, z.n, sc, c, ["", "c2"], (0, 0)),
-        ("MN7", mn7, z.n, c, sh, ["CKD", ""], (0, 0)),
-        ("MN8", c2g, z.n, sh, sc, ["", "VGND"], (0, 0)),
-        ("MN16", ckd, z.n_stack, sc, sc, ["", "y"], (step_off, 0)),
-        ("MN13", mn13, z.n_stack, sc, sh, ["", ""], (0, 0)),
-        ("MN12", mn12, z.n_stack, sh, sc, ["", "x"], (mn12 - mn13 - shared, 0)),
-        ("MN11", clk2, z.n_stack, sc, c, ["", "PB"], (open_c, 0)),
-        ("MN15", mn15, z.n_stack, c, sh, ["y", ""], (0, 0)),
+        ("MN16", ckd, z.n_stack, c, sh, ["y", ""], (0, reach)),
+        ("MN8", c2g, z.n, c, sh, ["VGND", ""], (0, 0)),
+        ("MN7", mn7, z.n, sh, c, ["", "CKD"], (0, 0)),
+        ("MN5", c1g, z.n, c, sc, ["c2", "VGND"], (0, 0)),
+        ("MN2", clk1, z.n, sc, c, ["", "c1"], (0, 0)),
+        ("MN11", clk2, z.n_stack, c, sc, ["PB", "x"], (0, 0)),
+        ("MN12", mn12, z.n_stack, sc, sh, ["", ""], (mn12 - clk2 - contacted, 0)),
+        ("MN13", mn13, z.n_stack, sh, sc, ["", "y"], (mn13 - mn12 - shared, 0)),
+        ("MN15", mn15, z.n_stack, sc, sh, ["", ""], (0, 0)),
         ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (mn14 - mn15 - shared, 0)),
         ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
         ("MN18", pb1, z.n_out, sc, c, ["", "P"], (step_off, p_out)),
@@ -255,41 +258,43 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    // CLK at the first stage: pad at l3, reached on met1 at t2
+    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11 and MP9
+    let bar = (l3.0 + l3.1) / 2;
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
-    cv.li("CLK", column(clk1, l3.0 - li_pad, t2.1));
-    cv.mcon("CLK", cut(clk1, t2));
+    cv.poly(Rect::new(clk1, bar - l / 2, clk2 + l / 2, bar + l / 2));
 
-    // c1: both drains at the left end, the column stepping out around CLK's pad, along l1 to a pad on
-    // MN5 and MP4, bridged to MP3
-    let c1_x = clk1 - ct;
-    let jog = clk1 - licon / 2 - li_space - licon / 2;
-    cv.li("c1", Rect::new(jog - licon / 2, n_li.0, c1_x + licon / 2, n_li.1));
+    // c1: both drains right of the first stage, the column stepping out around CLK's pad, along l1 to a
+    // pad on MN5 and MP4, bridged to MP3
+    let c1_x = clk1 + ct;
+    let jog = clk1 + licon / 2 + li_space + licon / 2;
+    cv.li("c1", Rect::new(c1_x - licon / 2, n_li.0, jog + licon / 2, n_li.1));
     cv.li("c1", column(jog, n_li.0, l1.1));
     cv.li("c1", column(c1_x, l1.0, p_li.0));
-    cv.li("c1", span(jog, c1g + li_pad, l1));
+    cv.li("c1", span(c1g - li_pad, jog, l1));
     cv.poly_contact("c1", cut(c1g, l1), false, true);
-    cv.poly(Rect::new(c1g - l / 2, l1.0 - ea, mp3 + l / 2, gp["MP3"].y0));
+    cv.poly(Rect::new(mp3 - l / 2, gp["MP3"].y0 - l, c1g, gp["MP3"].y0));
 
     // c2: drains up and down to l2, along l2 to a pad on MN7, bridged to MN8 and MP6
-    let c2_n = c1g + ct;
-    let c2_p = mp3 + ct;
+    let c2_n = c1g - ct;
+    let c2_p = mp3 - ct;
     cv.li("c2", column(c2_n, n_li.1, l2.1));
     cv.li("c2", column(c2_p, l2.0, p_li.0));
-    cv.li("c2", span(c2_n, mn7 + li_pad, l2));
+    cv.li("c2", span(mn7 - li_pad, c2_n, l2));
     cv.poly_contact("c2", cut(mn7, l2), false, true);
     cv.poly(Rect::new(gn["MN7"].x0, gn["MN7"].y1, gn["MN7"].x1, l2.0));
-    cv.poly(Rect::new(mn7 - l / 2, l2.0 - ea, c2g + l / 2, l2.1 + ea));
+    cv.poly(Rect::new(c2g - l / 2, l2.0 - ea, mn7 + l / 2, l2.1 + ea));
 
-    // CKD: the n drain along l3 and the p drain along l1 to a column over MN16 and MP10, with the pad
-    // between them at l2
-    let ckd_n = mn7 - ct;
-    let ckd_p = c2g - ct;
-    cv.li("CKD", column(ckd_n, n_li.1, l3.1));
-    cv.li("CKD", span(ckd_n, ckd, l3));
+    // CKD: the n drain along l3 to the pad on MN16 and MP10, the p drain along l1 to a column beside the
+    // pad, its l1 run diagonally clear of PB's drop at the cell side
+    let ckd_n = mn7 + ct;
+    let ckd_p = c2g + ct;
+    let ckd_x = ckd - ct + licon + clear(li_space, t4.0 - l1.1);
+    let low_run = (l3.0 - licon, l3.0);
+    cv.li("CKD", column(ckd_n, n_li.1, low_run.1));
+    cv.li("CKD", span(ckd_x, ckd_n, low_run));
     cv.li("CKD", column(ckd_p, l1.0, p_li.0));
-    cv.li("CKD", span(ckd_p, ckd, l1));
-    cv.li("CKD", column(ckd, l3.0, l1.1));
+    cv.li("CKD", span(ckd_x, ckd_p, l1));
+    cv.li("CKD", column(ckd_x, l3.0, l1.1));
     cv.poly_contact("CKD", cut(ckd, l3), false, false);
 
     // a met1 strap between two mcons at the first one's row, m1.1 wide between their pads, which keeps the
@@ -299,18 +304,38 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         Rect::new(a.cx(), y - rule("m1.1") / 2, b.cx(), y + rule("m1.1") / 2)
     };
 
-    // the stack between MN16 and MN11 is stretched to a free pitch, so its pads need not take turns
-    let y_n = ckd + ct;
-    let x_n = mn12 + ct;
-    let pb_n = clk2 + ct;
-    let pb_p = clk2 - ct;
-
-    // y: on met1 over the n contacts
+    // y: MN16's drain at the cell side to the middle of the branch strip, on met1 over the n contacts
+    let y_n = ckd - ct;
+    let y_b = mn15 - ct;
     cv.mcon("y", cut(y_n, bm));
+    cv.mcon("y", cut(y_b, bm));
+    cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
 
-    // x: up to met1 at t1
+    // PB: met1 at t4 crosses the chain from MP10's drain to MP9's, clear of CLK's pin, and met1 at t2
+    // runs on from MN11's drain to the latch. MN11's column stops at t1 to keep its run beside c1's step
+    // short.
+    let p_top = (p_li.1 - licon, p_li.1);
+    let pb_l = ckd - ct;
+    let pb_n = clk2 - ct;
+    let pb_p = clk2 + ct;
+    cv.li("PB", column(pb_l, t4.0, p_li.1));
+    cv.mcon("PB", cut(pb_l, t4));
+    cv.li("PB", column(pb_p, t2.0, p_li.1));
+    cv.mcon("PB", cut(pb_p, t4));
+    cv.met1("PB", strap(cut(pb_l, t4), cut(pb_p, t4)));
+    cv.mcon("PB", cut(pb_p, t2));
+    cv.li("PB", column(pb_n, n_li.0, t1.1));
+    cv.mcon("PB", cut(pb_n, t1));
+    cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t2.1));
+
+    // x: both ends of the branch strip up to met1 at t1
+    let x_n = clk2 + ct;
+    let x_b = mn14 + ct;
     cv.li("x", column(x_n, n_li.0, t1.1));
     cv.mcon("x", cut(x_n, t1));
+    cv.li("x", column(x_b, n_li.0, t1.1));
+    cv.mcon("x", cut(x_b, t1));
+    cv.met1("x", strap(cut(x_n, t1), cut(x_b, t1)));
 
     // QI at MN13: pad at l1, met1 at t3
     cv.poly_contact("QI", cut(mn13, l1), false, false);
@@ -318,37 +343,13 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("QI", column(mn13, t3.0, l1.1));
     cv.mcon("QI", cut(mn13, t3));
 
-    // D at MN12: pad over x's drop, its met1 drop a li space right of QI's column
-    let d_drop = mn13 + licon + li_space;
+    // D at MN12: pad over x's drop, its met1 drop a li space left of QI's column
+    let d_drop = mn13 - licon - li_space;
     cv.poly_contact("D", cut(mn12, low), false, false);
     cv.poly(Rect::new(gn["MN12"].x0, gn["MN12"].y1, gn["MN12"].x1, low.0));
-    cv.li("D", span(d_drop, mn12, low));
+    cv.li("D", span(mn12, d_drop, low));
     cv.li("D", column(d_drop, low.0, t4.1));
     cv.mcon("D", cut(d_drop, t4));
-
-    // CLK at MN11 and MP9: pad on the same row, reached by the strap at t2
-    cv.poly_contact("CLK", cut(clk2, low), false, false);
-    cv.mcon("CLK", cut(clk2, t2));
-    cv.met1("CLK", strap(cut(clk1, t2), cut(clk2, t2)));
-
-    // PB: MN11's drain steps right round CLK's pad and joins MP9's drain along l1; MP9's and MP10's
-    // drains meet along the top of their contacts
-    let pb_col = clk2 + licon / 2 + li_space + licon / 2;
-    let p_top = (p_li.1 - licon, p_li.1);
-    cv.li("PB", Rect::new(pb_n - licon / 2, n_li.0, pb_col + licon / 2, n_li.1));
-    cv.li("PB", column(pb_col, n_li.0, l1.1));
-    cv.li("PB", span(pb_p, pb_col, l1));
-    cv.li("PB", column(pb_p, l1.0, p_li.0));
-    cv.li("PB", span(ckd + ct, pb_p, p_top));
-
-    // y and x to the branch strip, on met1 over the n contacts and at t1
-    let y_b = mn15 - ct;
-    let x_b = mn14 + ct;
-    cv.mcon("y", cut(y_b, bm));
-    cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
-    cv.li("x", column(x_b, n_li.0, t1.1));
-    cv.mcon("x", cut(x_b, t1));
-    cv.met1("x", strap(cut(x_n, t1), cut(x_b, t1)));
 
     // M at MN15: a pad at l3, fed from met1 over the n contacts by a column over the uncontacted xb
     let xb = (mn15 + mn14) / 2;
@@ -369,9 +370,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("DB", cut(mn14, db_top), false, false);
     cv.poly(Rect::new(gn["MN14"].x0, gn["MN14"].y1, gn["MN14"].x1, db_top.1 + ea));
 
-    // D: met1 at t4 drops beside the branch strip, where its column holds the pin, and runs along l1 to
-    // the pad on MN20 and MP19
-    let d_b = pb_col + licon + li_space;
+    // D: met1 at t4 drops a li space right of QI's column, where its column holds the pin, and runs along
+    // l1 to the pad on MN20 and MP19
+    let d_b = mn13 + licon + li_space;
     cv.li("D", column(d_b, l1.0, t4.1));
     cv.mcon("D", cut(d_b, t4));
     // the pad sits left of the gate, licon.9 plus psd.5a clear of MP17's wide diffusion
@@ -379,12 +380,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("D", span(d_b, d_pad + li_pad, l1));
     cv.poly_contact("D", cut(d_pad, l1), false, true);
 
-    // PB: up to met1 at t2 clear of the CLK pad, then to pads on MN18 and MP17, beside MP22 and under
-    // MN27
-    let m1_pad = licon / 2 + rule("m1.5");
-    let pb_t2 = clk2 + 2 * m1_pad + rule("m1.2");
-    cv.li("PB", span(pb_col, pb_t2, t2));
-    cv.mcon("PB", cut(pb_t2, t2));
+    // PB: pads on MN18 and MP17, beside MP22 and under MN27
     cv.poly_contact("PB", cut(pb_x, l3), false, false);
     cv.li("PB", column(pb_x, l3.0 - li_pad, t2.1));
     cv.mcon("PB", cut(pb_x, t2));
@@ -396,7 +392,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("PB", cut(fb, pb_row), false, false);
     cv.li("PB", column(fb, pb_row.0 - li_pad, t2.1));
     cv.mcon("PB", cut(fb, t2));
-    cv.met1("PB", strap(cut(pb_t2, t2), cut(fb, t2)));
+    cv.met1("PB", strap(cut(pb_n, t2), cut(fb, t2)));
 
     // P: drains straight across, met1 at t1 to a pad between MN21 and MP26, whose poly jogs to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
@@ -453,9 +449,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let q_y = row::PIN_Y0 + 3 * row::PIN_DY;
     cv.reach_grid("Q", column(q_x, q_y - licon / 2, q_y + licon / 2), true);
 
-    // CLK's pad widened to a pin-grid column
+    // CLK's pad widened to a pin-grid column, away from c1's step
     let clk_y = row::PIN_Y0 + 3 * row::PIN_DY;
-    cv.reach_grid("CLK", column(clk1, clk_y - licon / 2, clk_y + licon / 2), true);
+    cv.reach_grid("CLK", column(clk1, clk_y - licon / 2, clk_y + licon / 2), false);
 
     cv.finish(&["CLK", "D", "Q"])?;
 

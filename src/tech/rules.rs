@@ -75,6 +75,7 @@ pub const RULES: &[Rule] = &[
     r("poly.8", 130, Derived, "poly extension past diff"),
     r("licon.1", 170, Exact(Drawn(Licon)), "licon size"),
     r("licon.2", 170, Space(Drawn(Licon)), "licon spacing"),
+    r("licon.4", 90, Separation(DiffContact, Drawn(Npc)), "diff licon to npc spacing"),
     r("licon.5a", 40, Enclosure(DiffContact, Drawn(Diff)), "diff enclosure of licon"),
     r("licon.5c", 60, EnclosurePair(DiffContact, Drawn(Diff)), "diff enclosure of licon on two opposite sides"),
     r("licon.7", 120, EnclosurePair(TapContact, Drawn(Tap)), "tap enclosure of licon on two opposite sides"),
