@@ -1,7 +1,7 @@
 ob_plff_1 capture bench
 
-* D held this long after the rising edge (50% to 50%): P's fall at ss_100C_1v80 (700 ps after the edge
-* on the extracted cell) plus 50 ps; the race cases fail there with 550 ps
+* D held this long after the rising edge (50% to 50%): P falls 707 ps after the edge at ss_100C_1v80 on
+* the extracted cell, and the race cases fail there with 550 ps
 .param hold_ps = 750
 
 * supplies

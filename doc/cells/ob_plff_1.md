@@ -96,21 +96,24 @@ sizes above (commit 52d822f).
 | area | 31.28 um2 | 20.02 um2 |
 | transistors | 30 | 24 |
 
-The area is the figure ob_plff_1.area_um2 of `signoff run signoff/obrine.toml` at commit 6c38721. The
+The area is the figure ob_plff_1.area_um2 of `signoff run signoff/obrine.toml` at commit 76231d8. The
 n row needs at least six diffusion strips for its net graph, which with the latch's crossing clock gates
-sets the width. PB runs about 4.8 um on met1 from the pulse gate to the enable driver, the transmission
-gate and the feedback, and QI about 7 um. Wiring capacitance in the extracted netlist:
+sets the width. The delay chain runs from right to left: the CLK stage stands beside the pulse gate's
+CLK devices, one poly bar joins the gates of MP1, MN2, MP9 and MN11, and the CKD stage sits at the left
+edge. PB and y cross the chain on met1 to reach MP10 and MN16 there. The first drawing (6c38721) had the
+chain the other way round, with a 3.6 um met1 CLK strap. Wiring capacitance in the extracted netlist:
 
-| net | wiring (fF) |
-|---|---|
-| QI | 2.94 |
-| PB | 2.62 |
-| M | 2.18 |
-| CLK | 1.51 |
-| P | 1.45 |
-| c2 | 0.92 |
-| CKD | 0.88 |
-| c1 | 0.86 |
+| net | 6c38721 (fF) | 76231d8 (fF) |
+|---|---|---|
+| PB | 2.62 | 3.19 |
+| QI | 2.94 | 2.62 |
+| M | 2.18 | 2.19 |
+| P | 1.45 | 1.45 |
+| y | 0.64 | 1.14 |
+| c1 | 0.86 | 0.93 |
+| c2 | 0.92 | 0.90 |
+| CLK | 1.51 | 0.83 |
+| CKD | 0.88 | 0.82 |
 
 tests/test_pin_access.py finds an OpenROAD access point for CLK, D and Q on lef/ob_plff_1.lef.
 
@@ -125,36 +128,38 @@ bisects the least width that writes each value, in 10 steps over 0 to 400 ps aft
 bracket's ends fail and pass. pulse_margin is the lesser pulse width over the greater minimum write
 pulse.
 
-Figures of `signoff run signoff/obrine.toml` at commit 6c38721, from the run logs under
+Figures of `signoff run signoff/obrine.toml` at commit 76231d8, from the run logs under
 build/signoff/obrine-gds/spec/ob_plff_1_pulse/:
 
 | figure | tt 25 C | ss 100 C | ff 125 C |
 |---|---|---|---|
-| pulse width at P, writing 1 / 0 (ps) | 317.4 / 296.3 | 471.3 / 435.8 | 197.7 / 191.0 |
-| P 10-50% rise, writing 1 / 0 (ps) | 42.0 / 45.3 | 55.3 / 58.7 | 40.3 / 44.6 |
-| minimum write pulse, 1 / 0 (ps) | 141.4 / 94.5 | 212.9 / 145.7 | 105.1 / 76.6 |
-| pulse_margin | 2.096 | 2.047 | 1.818 |
+| pulse width at P, writing 1 / 0 (ps) | 320.0 / 298.2 | 473.1 / 435.7 | 198.0 / 190.8 |
+| P 10-50% rise, writing 1 / 0 (ps) | 43.5 / 46.9 | 57.4 / 61.0 | 41.6 / 46.1 |
+| minimum write pulse, 1 / 0 (ps) | 142.2 / 95.7 | 214.1 / 147.3 | 105.5 / 77.0 |
+| pulse_margin | 2.097 | 2.035 | 1.809 |
 
 The spec row ob_plff_1_pulse_margin holds pulse_margin at 1.5 or more at all three corners. The margin is
 stated at 1.5 for two reasons. First, the pulse and the write pulse both depend on local mismatch, which
 no corner shows. `benches/ob_plff_1_mismatch.py HEADER build/extracted/ob_plff_1.spice 32` (commit
-554b5e7, HEADER being the pulse bench's header of that corner from the sign-off run) gives:
+76231d8, HEADER being the pulse bench's header of that corner from the sign-off run) gives:
 
 | corner | margin mean | sigma | least of 32 |
 |---|---|---|---|
-| ss 100 C | 2.066 | 0.140 | 1.821 |
-| ff 125 C | 1.830 | 0.122 | 1.603 |
+| ss 100 C | 2.032 | 0.129 | 1.814 |
+| ff 125 C | 1.784 | 0.125 | 1.498 |
 
 Second, a chain that is one stacked device shorter must fail the row. With MP4 bypassed (the planted
-fault below), the margin falls to 1.15 (tt), 1.27 (ss) and 0.62 (ff). A limit of 1.5 lies about 2.7
-sigma under the ff mean and above every value of the shortened chain. At 1.62 V and ss on the schematic
+fault below), the margin falls to 1.12 (tt), 1.25 (ss) and 0.56 (ff). A limit of 1.5 lies 2.3 sigma
+under the ff mean and above every value of the shortened chain. One of the 32 ff samples falls just
+under it (1.498): the row holds the nominal extraction, and a mismatch sample under 1.5 still writes,
+with less margin than stated. At 1.62 V and ss on the schematic
 the margin was 2.47 against 2.44 at 1.8 V, so supply droop moves the pulse and the write pulse together (a scratch run of the pulse bench on
 tests/cases/ob_plff_1.cdl, the schematic of the first sizing, with vdd set to 1.62 V in its header).
 
 The planted fault tests/faults/pulse_delay.patch drops MP4 and runs MP3's strip on from MP1's VPWR
 contact as bare diffusion. signoff's faults check plants it in a copy, rebuilds the views with `make
-views`, and reports it caught by the pulse margin row (0.619 at ff_125C_1v80, all three corners under 1.5)
-in the run at 6c38721.
+views`, and reports it caught by the pulse margin row (0.557 at ff_125C_1v80, all three corners under 1.5)
+in the run at 76231d8.
 
 ## Capture and hold
 
@@ -166,18 +171,18 @@ the hold time, and four edges (1 over 0, 1 over 1, 0 over 1, 0 over 0) after whi
 time. capture_errors counts the failed captures and crossings; the spec row ob_plff_1_capture_errors holds
 it at 0 at all three corners.
 
-The stated hold time is 750 ps: P falls 700 ps after the edge at ss_100C_1v80 on the extracted cell,
-plus 50 ps. `benches/run_deck.sh` on the deck with hold_ps set to 450, 550 and 650, on the same
-netlist at ss, gives 2, 3 and 0 errors, so a race through the open latch fails the row. Sign-off figures
-at commit 6c38721:
+The stated hold time is 750 ps. It was set at 6c38721 as P's fall at ss_100C_1v80 (700 ps after the
+edge) plus 50 ps; at 76231d8 P falls 707 ps after the edge, 43 ps inside it. `benches/run_deck.sh` on the
+deck with hold_ps set to 450, 550 and 650, on the netlist of 76231d8 at ss, gives 2, 3 and 0 errors, so a
+race through the open latch fails the row. Sign-off figures at commit 76231d8:
 
 | figure | tt 25 C | ss 100 C | ff 125 C |
 |---|---|---|---|
 | capture_errors | 0 | 0 | 0 |
-| settled CLK to Q rise (ps) | 443.9 | 620.8 | 352.9 |
-| settled CLK to Q fall (ps) | 456.6 | 611.1 | 365.1 |
-| CLK rise to CKD fall (ps) | 250.1 | 368.7 | 185.9 |
-| CLK rise to P fall (ps) | 495.8 | 699.8 | 348.0 |
+| settled CLK to Q rise (ps) | 449.6 | 628.2 | 357.4 |
+| settled CLK to Q fall (ps) | 453.7 | 606.6 | 363.4 |
+| CLK rise to CKD fall (ps) | 249.5 | 366.4 | 185.5 |
+| CLK rise to P fall (ps) | 502.9 | 707.3 | 351.4 |
 
 The hold time and CLK to Q are long beside dfxtp_1's, because the window must hold the pulse over the
 latch's write time at every corner, and Q follows M through QI and the output inverter.
@@ -187,51 +192,63 @@ latch's write time at every corner, and Q follows M through QI and the output in
 If CLK falls before CKD, MP9 ends the pulse early, so a short CLK high phase can cut the pulse below the
 write pulse while setup and hold are met (design review S2). benches/ob_plff_1_clk_high.py bisects the
 CLK high time at which the pulse still writes, by the capture criterion above, in 10 steps from 0 to 1
-ns. At commit 554b5e7, `benches/ob_plff_1_clk_high.py build/extracted/ob_plff_1.spice ss` gives:
+ns. At commit 76231d8, `benches/ob_plff_1_clk_high.py build/extracted/ob_plff_1.spice ss` gives:
 
 | value written | settled CLK to Q (ps) | shortest CLK high (ps) |
 |---|---|---|
-| 1 | 619.1 | 361.3 |
-| 0 | 611.1 | 224.6 |
+| 1 | 626.7 | 373.0 |
+| 0 | 606.7 | 233.4 |
 
-The shortest CLK high time of the cell at ss is therefore 361.3 ps, with a resolution of 1 ps.
+The shortest CLK high time of the cell at ss is therefore 373.0 ps, with a resolution of 1 ps.
 Liberty's min_pulse_width for CLK high is not characterised yet (brief:min-pulse-width).
 
 ## Energy
 
 benches/energy_scratch.py (100 MHz clock, 100 ps edges, Q into 5 fF, 20-cycle patterns) on the netlists
-of `signoff extract signoff/obrine.toml` at commit 554b5e7, at tt, both cells in the same run:
+of `signoff extract signoff/obrine.toml` at commit 76231d8, at tt, both cells in the same session:
 
 | data activity | ob_plff_1 (fJ) | sky130_fd_sc_hd__dfxtp_1 (fJ) | ratio |
 |---|---|---|---|
-| 0, D low | 44.36 | 49.66 | 0.893 |
-| 0, D high | 44.28 | 49.60 | 0.893 |
-| 0.1 | 52.75 | 54.46 | 0.969 |
-| 0.5 | 86.31 | 73.72 | 1.171 |
-| 1 | 124.91 | 96.59 | 1.293 |
+| 0, D low | 42.17 | 49.66 | 0.849 |
+| 0, D high | 42.17 | 49.60 | 0.850 |
+| 0.1 | 50.58 | 54.46 | 0.929 |
+| 0.5 | 84.10 | 73.72 | 1.141 |
+| 1 | 122.71 | 96.59 | 1.270 |
 
-At activity 0.1 the cell takes 52.75 fJ, 0.969 of dfxtp_1's 54.46 fJ on this bench, which is over the
-specification's target of 52.5 fJ by 0.25 fJ and over its aim of 0.9 of that figure. It stands on the
-pending list as study:ob_plff_1-energy. Every data change costs about 84 fJ, against 48 fJ for dfxtp_1,
+At activity 0.1 the cell takes 50.58 fJ, under the specification's target of 52.5 fJ and 0.929 of
+dfxtp_1's 54.46 fJ on this bench, but over the aim of 0.9 of the target (47.25 fJ); the aim stands on the
+pending list as study:ob_plff_1-energy. The first drawing took 52.75 fJ (commit 554b5e7); most of the
+2.2 fJ came from the shorter CLK wiring. Every data change costs about 84 fJ, against 48 fJ for dfxtp_1,
 because P, PB, M and QI carry long wires, so the cell takes more than the kit above an activity of
-about 0.15.
+about 0.2.
 
 `benches/energy_split.py build/extracted/ob_plff_1.spice ob_plff_1 tt PATTERN` books the VPWR energy to the
 net that each pfet charges:
 
 | net charged | D held (fJ) | activity 0.1 (fJ) |
 |---|---|---|
-| c2 (through MP3 and MP4) | 11.71 | 11.71 |
-| c1 | 10.28 | 10.28 |
-| CKD | 9.35 | 9.37 |
-| PB | 0.02 | 2.72 |
-| QI | 0.00 | 1.08 |
+| c2 (through MP3 and MP4) | 11.48 | 11.47 |
+| c1 | 10.50 | 10.50 |
+| CKD | 9.34 | 9.36 |
+| PB | 0.03 | 2.82 |
 | P | 0.00 | 1.08 |
 | Q | 0.00 | 1.06 |
-| f1, DB | 0.00 | 0.70 |
-| VPWR total | 31.36 | 38.00 |
+| QI | 0.00 | 1.05 |
+| f1, DB | 0.00 | 0.71 |
+| VPWR total | 31.34 | 38.06 |
 
-CLK takes a further 12.13 fJ with D held. The three chain nodes and CLK take 43.5 fJ of the 44.3 fJ per
+CLK takes a further 10.49 fJ with D held. The three chain nodes and CLK take 41.8 fJ of the 42.2 fJ per
 clock with D held, so the chain is where the cell's energy goes: each node drives three gates (two for
 CKD) besides about 0.9 fF of wire, and the stacked stages add short-circuit current while their slow
 edges pass.
+
+## Limits found so far
+
+The characteriser of issue 10, in a run on the drawing as at commit 2abeac3 (branch char, not merged),
+found that ob_plff_1 at tt stops capturing when CLK's 20-80% slew reaches about 0.42 ns, well inside
+dfxtp_1's slew grid, which runs to 1.5 ns. At ss it captured at every slew of the grid. A scratch deck on
+the netlist of 76231d8 at tt (one capture of a 1 over a 0, CLK ramps of 0.5 ns and 0.7 ns from 0 to 100%)
+captured with the 0.5 ns ramp (0.30 ns from 20% to 80%) and not with the 0.7 ns ramp (0.42 ns), although P
+still rose to 1.83 V. The cause is not found yet. The cell needs either a max_transition on CLK in its
+Liberty or a pulse generator that writes with slow edges; it stands on the pending list as
+study:ob_plff_1-clk-slew.
