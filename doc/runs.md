@@ -77,3 +77,19 @@ pex, lef, original, spec (six rows), rebuilt, goals and faults passed, and route
 failed, each on signoff/pending. The faults check reported the pulse-delay patch caught by the pulse
 margin row. The .mag run passed its drawn checks and the six spec rows. The pcells run ended SIGNOFF OPEN
 as at 590ccf1.
+
+## Commit f44bf80
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome14 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 7 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 29 | 0 |
+| tests | `cargo test`, pytest (65 passed, 2 listed misses) | 79 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault | 44 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 28 | 0 |
+| pcells | `signoff run signoff/pcells.toml` | 276 | 0 |
+| total | sum of the stages | 463 | 0 |
+
+The verdicts were those of ece7489, with ob_plff_1 drawn with its delay chain reversed (76231d8).
