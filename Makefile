@@ -47,7 +47,7 @@ liberty: $(PYTHON) extract
 
 # behavioural models whose specify delays and limits come from the tt Liberty file
 verilog: $(PYTHON)
-	PYTHONPATH=python $(PYTHON) -m obrine.char.verilog lib/obrine__tt_025C_1v80.lib --out $(VERILOG_OUT)
+	PYTHONPATH=python $(PYTHON) -m obrine.char.verilog $(LIB_OUT)/obrine__tt_025C_1v80.lib --out $(VERILOG_OUT)
 
 signoff: cells
 	signoff run signoff/obrine.toml

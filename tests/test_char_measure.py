@@ -254,3 +254,34 @@ def test_a_transient_that_stalls_on_its_step_is_told_apart(tmp_path):
                             "tran simulation(s) aborted\n")
     with pytest.raises(spice.StepError):
         spice.read_log(log(tmp_path, stalled), 0, COMMANDS, NAMES, {"t_recross"})
+
+
+# CLK's internal energy over both histories of a reset cell
+
+class History(measure.Characteriser):
+    """a reset flop whose CLK edges cost energy[True] just after a reset and energy[False] otherwise, in pJ"""
+
+    def __init__(self, energy):
+        self.cell = type("cell", (), {"reset": "RESET_B", "inputs": ["CLK", "D", "RESET_B"], "name": "ob_case_1"})()
+        self.vdd, self.half, self.energy_of = 1.8, 0.9, energy
+        self.leakage = {self.when(**s): 0.0 for s in self.states()}
+
+    def run(self, waves, load, stop, measures, allowed=(), max_step=measure.MAX_STEP_PS):
+        resets = [t for (t, low), (_, high) in zip(waves["RESET_B"].points, waves["RESET_B"].points[1:]) if high > low]
+        clocks = [t for (t, low), (_, high) in zip(waves["CLK"].points, waves["CLK"].points[1:]) if high > low]
+        got = {}
+        for name, text in measures.items():
+            start = float(re.search(r"from=(\S+)", text)[1]) * 1e9
+            # after a reset, until the first capture clock or the edge under test
+            since = [t for t in resets if t < start]
+            captured = since and any(since[-1] < t < start - 1.0 for t in clocks)
+            fresh = bool(since) and not captured
+            got[name] = -self.energy_of[fresh] / self.vdd * 1e-12 / 2
+        return got
+
+
+@pytest.mark.parametrize("energy", [{True: 0.009, False: 0.001}, {True: 0.001, False: 0.009}])
+def test_clk_energy_of_a_reset_cell_is_the_greater_of_both_histories_in_either_order(energy):
+    found = History(energy).input_power("CLK", 0.01)
+    assert found["!D&!Q"]["rise"] == pytest.approx(0.009)
+    assert found["D&Q"]["rise"] == pytest.approx(energy[False])

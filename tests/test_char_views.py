@@ -367,6 +367,7 @@ def test_build_writes_only_when_every_cell_corner_passed(tmp_path, failing, caps
     printed = capsys.readouterr().out
     if failing == "none":
         assert code == 0 and (out / f"obrine__{TT}.lib").is_file()
+        assert "ob_tspcffrn_1 tt_025C_1v80: done, 1234 transients in" in printed
         assert "ob_tspcff_1 tt_025C_1v80: absent from the results" in printed
     else:
         assert code == 1 and not out.exists()

@@ -1,6 +1,7 @@
 """make liberty: every cell characterised at both Liberty corners, then one library a corner."""
 import argparse
 import concurrent.futures
+import json
 import os
 import subprocess
 import sys
@@ -33,6 +34,11 @@ def characterise(cell, corner, engine, results):
     return cell, corner, code, time.time() - start, log
 
 
+def transients(results, cell, corner):
+    """the engine's own count from its char.json"""
+    return json.loads((Path(results) / cell / corner / "char.json").read_text())["transients"]
+
+
 def tail(path, count=8):
     return path.read_text(errors="replace").splitlines()[-count:] if path.is_file() else []
 
@@ -46,7 +52,9 @@ def run(cells, corners, jobs, engine=ENGINE, results=RESULTS, described=DESCRIBE
         runs = [pool.submit(characterise, cell, corner, engine, results) for cell, corner in pairs]
         for done in concurrent.futures.as_completed(runs):
             cell, corner, code, seconds, log = done.result()
-            print(f"{cell} {corner}: {'done' if code == 0 else f'failed, exit {code}'} in {seconds:.0f} s ({log})", flush=True)
+            count = transients(results, cell, corner) if code == 0 else "?"
+            print(f"{cell} {corner}: {'done' if code == 0 else f'failed, exit {code}'}, {count} transients "
+                  f"in {seconds:.0f} s ({log})", flush=True)
             if code != 0:
                 failed.append((cell, corner))
                 for line in tail(log):

@@ -18,6 +18,8 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0, "VNB": 0}
 SWING = 0.6  # a 20-80% slew is 0.6 of its straight 0-100% ramp
 STEPS = 10
 MAX_STEP_PS = 5
+# a search judges 50% crossings only; its points matched the 5 ps step to 0.1 ps at 3x the speed
+SEARCH_STEP_PS = 20
 RAIL = 0.05  # Q within this fraction of VDD of its rail before an edge
 HELD_RAMP = 0.1  # 0-100% ramp of an input that a point does not sweep
 LEAD = 0.5  # from the operating point to the first ramp
@@ -25,8 +27,8 @@ LONG = 2.0  # long before or after an edge
 SETTLE = 1.5
 SETTLE_PER_PF = 60.0
 CONSTRAINT_LOAD = 0.005
-LEAKAGE_HOLD = 1000.0
-LEAKAGE_WINDOW = 500.0
+LEAKAGE_HOLD = 20000.0
+LEAKAGE_WINDOW = 10000.0
 LEAKAGE_STEP_PS = 1000
 STEP_RETRIES = 60
 TAIL = 0.001  # past the last measured instant, which rounding would otherwise put outside the run
@@ -247,7 +249,7 @@ class Characteriser:
         if self.cell.reset and self.cell.reset not in state:
             state = {**state, self.cell.reset: 1}
         supplied = -sum(self.vdd * got[f"q_{pin.lower()}_{case}"] for pin, level in SUPPLIES.items() if level == "vdd")
-        return supplied * 1e12 - self.leakage[self.when(**state)] * (window[1] - window[0]) * 1e-9
+        return supplied * 1e12 - self.leakage[self.when(**state)] * (window[1] - window[0]) * 1e-6
 
     def when(self, **levels):
         """a Liberty condition on the given inputs, in pin order, and Q"""
@@ -374,7 +376,8 @@ class Characteriser:
             "t_cross": self.crossing(self.half, direction, start),
             "t_recross": self.crossing(self.half, "cross", start, 2),
         }
-        got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross", "t_recross"))
+        got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross", "t_recross"),
+                       max_step=SEARCH_STEP_PS)
         self.rail(got["v_before"], 1 - value, f"before the edge at {edge:.4f} ns")
         delay = None if got["t_cross"] is None else got["t_cross"] - edge
         if settled is None:
@@ -484,7 +487,7 @@ class Characteriser:
             clk = self.clock(first if pulsed else None, edge, rc)
             waves = {"CLK": clk, "D": Wave(self.vdd), self.cell.reset: reset}
             measures = {"v_before": f"find v(Q) at={seconds(start)}", "t_cross": self.crossing(self.half, "cross", start)}
-            got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross",))
+            got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross",), max_step=SEARCH_STEP_PS)
             self.rail(got["v_before"], 0, f"before the removal edge at {edge:.4f} ns")
             return judge.removal(got["t_cross"])
 
@@ -662,14 +665,27 @@ class Characteriser:
             return [{"CLK": c, "Q": q} for q in (0, 1) for c in (0, 1)]
         return [{"CLK": c, "D": 0, "Q": 0} for c in (0, 1)]
 
+    def histories(self, pin):
+        """(state, reached through the reset) of each quiet state; the first clock after a reset
+        recharges nodes that later clocks leave alone, so a reset cell's CLK states with Q at 0 are
+        also reached that way and the greater energy is kept"""
+        found = [(state, False) for state in self.quiet_states(pin)]
+        if pin == "CLK" and self.cell.reset:
+            found += [(state, True) for state in self.quiet_states(pin) if state["Q"] == 0]
+        return found
+
     def input_power(self, pin, slew):
         """{when: (rise energy, fall energy)} in pJ of the pin's edges that leave Q as it is"""
         ramp = slew / SWING
         script = Script(self.initial(), LONG + ramp)
         edges = []
-        for state in self.quiet_states(pin):
+        for state, through_reset in self.histories(pin):
             start_level = 0 if pin != self.cell.reset else 1
-            self.reach(script, {**state, pin: start_level}, HELD_RAMP)
+            if through_reset:
+                self.reach(script, {**state, pin: start_level, self.cell.reset: 0}, HELD_RAMP)
+                script.move(self.cell.reset, self.vdd, HELD_RAMP)
+            else:
+                self.reach(script, {**state, pin: start_level}, HELD_RAMP)
             for level in ((1, 0) if start_level == 0 else (0, 1)):
                 before = {**state, pin: 1 - level}
                 start, end = script.move(pin, level * self.vdd, ramp)
