@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from obrine.char import build, kit, liberty, verilog  # noqa: E402
+from obrine.char import build, kit, liberty, measure, verilog  # noqa: E402
 from obrine.char.kit import LibertyError  # noqa: E402
 from obrine.char.liberty import ViewError  # noqa: E402
 
@@ -372,3 +372,38 @@ def test_build_writes_only_when_every_cell_corner_passed(tmp_path, failing, caps
     else:
         assert code == 1 and not out.exists()
         assert "ob_tspcffrn_1 tt_025C_1v80: failed, exit 3" in printed
+
+
+# the committed Liberty's CLK to Q against the capture bench, a second simulation, at one grid point
+
+BENCHES = {"ob_tspcff_1": "ob_tspcff_1_capture.sp", "ob_tspcffrn_1": "ob_tspcffrn_1_capture.sp",
+           "ob_plff_1": "ob_plff_1_capture.sp"}
+
+
+@pytest.mark.parametrize("name", sorted(BENCHES))
+def test_liberty_clk_to_q_at_a_grid_point_agrees_with_the_capture_bench(name, tmp_path):
+    library = kit.read_liberty(ROOT / "lib" / f"obrine__{TT}.lib")
+    cells = {cell.name: cell for cell in library.groups("cell")}
+    if name not in cells:
+        pytest.fail(f"lib/obrine__{TT}.lib has no {name}")
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract")
+    timing = [t for t in cells[name].group("pin", "Q").groups("timing") if t.get("timing_type") == "rising_edge"][0]
+    slews, loads, rise = timing.group("cell_rise").table()
+    fall = timing.group("cell_fall").table()[2]
+
+    # the centre of the 7 x 7 grid, with the bench's CLK ramps and load set to it
+    row, column = 3, 3
+    ramp_ps, load_ff = slews[row] / measure.SWING * 1e3, loads[column] * 1e3
+    text = (ROOT / "benches" / BENCHES[name]).read_text()
+    assert "100p 100p" in text and "cload Q 0 5f" in text
+    deck = tmp_path / BENCHES[name]
+    deck.write_text(text.replace("100p 100p", f"{ramp_ps:.4f}p {ramp_ps:.4f}p", 1)
+                    .replace("cload Q 0 5f", f"cload Q 0 {load_ff:.6f}f", 1))
+    bench = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), str(deck), str(netlist), name, "tt"],
+                           capture_output=True, text=True, timeout=300)
+    assert bench.returncode == 0, bench.stderr
+    found = {k: float(v) for k, v in re.findall(r"^(clk_to_q_\w+)\s*=\s*(\S+)", bench.stdout, re.M)}
+    assert found["clk_to_q_rise"] * 1e9 == pytest.approx(rise[row][column], rel=0.02)
+    assert found["clk_to_q_fall"] * 1e9 == pytest.approx(fall[row][column], rel=0.02)

@@ -18,7 +18,7 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": 0, "VNB": 0}
 SWING = 0.6  # a 20-80% slew is 0.6 of its straight 0-100% ramp
 STEPS = 10
 MAX_STEP_PS = 5
-# a search judges 50% crossings only; its points matched the 5 ps step to 0.1 ps at 3x the speed
+# searches judge 50% crossings alone; on ob_tspcff_1 they came within 3 ps of a 5 ps step in a third of the time
 SEARCH_STEP_PS = 20
 RAIL = 0.05  # Q within this fraction of VDD of its rail before an edge
 HELD_RAMP = 0.1  # 0-100% ramp of an input that a point does not sweep
