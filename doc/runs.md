@@ -93,3 +93,35 @@ Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhom
 | total | sum of the stages | 463 | 0 |
 
 The verdicts were those of ece7489, with ob_plff_1 drawn with its delay chain reversed (76231d8).
+
+## Commit 5a38278
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome21 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared. Two helper jobs of up to three ngspice processes each shared the machine during the run.
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 5 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 25 | 0 |
+| pcells | `signoff run signoff/pcells.toml`, beside the characterisation | 277 | 0 |
+| characterise | `make liberty` and `make verilog` into build/lib and build/verilog (ob_tspcff_1 and ob_tspcffrn_1) | 609 | 0 |
+| tests | `cargo test`, pytest (148 passed, 3 listed misses) | 107 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault | 53 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 32 | 0 |
+| total | wall clock, pcells inside characterise | 831 | 0 |
+
+| cell | corner | transients | time (s) |
+|---|---|---|---|
+| ob_tspcff_1 | tt_025C_1v80 | 642 | 167 |
+| ob_tspcff_1 | ss_100C_1v80 | 642 | 236 |
+| ob_tspcffrn_1 | tt_025C_1v80 | 1095 | 399 |
+| ob_tspcffrn_1 | ss_100C_1v80 | 1095 | 607 |
+
+The GDS run ended SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, spec (six rows), rebuilt
+(lef/, cdl/, lib/ and verilog/, the last two byte-equal to the ones this run characterised), goals and
+faults passed. liberty, logic and arcs passed every item of ob_tspcff_1 and ob_tspcffrn_1 at both Liberty
+corners (arcs 81 items, logic also at ff_125C_1v80) and were open for ob_plff_1 alone, which is not
+characterised yet; routed was open. The .mag run passed its drawn checks and the six spec rows.
+
+The characterisation took 1409 s of one core in all. A 2-core machine runs two cell-corners at a time,
+so this stage would take about 1409 / 2 + 277 / 2, some 14 minutes with pcells beside it, and the whole
+script about 18 minutes.
