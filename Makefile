@@ -60,7 +60,7 @@ signoff-mag: cells
 signoff-pcells: pcells
 	signoff run signoff/pcells.toml
 
-check: setup cells
+check: setup cells extract
 	$(CARGO) test --release --locked
 	$(PYTHON) -m pytest -q tests
 

@@ -12,7 +12,7 @@ On a fresh machine of the project's kind, two commands do all set-up and run the
 | command | what it does |
 |---|---|
 | `make library` | makes a venv in .venv over the machine's python3 and installs pytest there if it is missing, checks for `signoff` and `$PDK_ROOT`, builds the crate, draws every cell into build/ and the PCell sweep arrays into build/pcells/ |
-| `make check` | the same set-up, then `cargo test` and `.venv/bin/python -m pytest tests` |
+| `make check` | the same set-up and `make extract`, then `cargo test` and `.venv/bin/python -m pytest tests` |
 
 Other targets: `make views` copies the built LEF and CDL into lef/ and cdl/, `make extract` writes
 build/extracted/CELL.spice, `make liberty` characterises every cell at tt_025C_1v80 and ss_100C_1v80
