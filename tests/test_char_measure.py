@@ -285,3 +285,45 @@ def test_clk_energy_of_a_reset_cell_is_the_greater_of_both_histories_in_either_o
     found = History(energy).input_power("CLK", 0.01)
     assert found["!D&!Q"]["rise"] == pytest.approx(0.009)
     assert found["D&Q"]["rise"] == pytest.approx(energy[False])
+
+
+# the least CLK high: a write, and no transparency when D goes back in the low phase
+
+def crossings(wave, level):
+    """(time, rising) of each crossing of level along a wave's straight segments"""
+    found = []
+    for (t0, v0), (t1, v1) in zip(wave.points, wave.points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), v1 > v0))
+    return found
+
+
+class Pulsed(measure.Characteriser):
+    """a flop that writes when CLK is high for at least write ns and stays open in the low phase after
+    a high shorter than close ns"""
+
+    def __init__(self, write, close):
+        self.cell = type("cell", (), {"reset": None, "inputs": ["CLK", "D"], "name": "ob_case_1"})()
+        self.vdd, self.half, self.write, self.close = 1.8, 0.9, write, close
+        self.index = {"constraint_clk_slew": [0.01]}
+
+    def run(self, waves, load, stop, measures, allowed=(), max_step=measure.MAX_STEP_PS):
+        clk = crossings(waves["CLK"], self.half)
+        rises = [t for t, rising in clk if rising]
+        if len(rises) < 2:
+            # the pulse under test, a triangle that does not reach half of VDD
+            return {"v_before": 0.0, "t_cross": None, "t_recross": None}
+        edge = rises[-1]
+        fall = [t for t, rising in clk if not rising and t > edge][0]
+        width = fall - edge
+        reopened = any(t > fall for t, _ in crossings(waves["D"], self.half))
+        written = width >= self.write
+        return {"v_before": 0.0, "t_cross": edge + 0.3 if written else None,
+                "t_recross": fall + 1.2 if written and reopened and width < self.close else None}
+
+
+@pytest.mark.parametrize("write, close", [(0.3, 0.7), (0.7, 0.3)])
+def test_the_least_clk_high_also_keeps_the_latch_shut_in_either_order(write, close):
+    found = Pulsed(write, close).least_width(Pulsed(write, close).clock_high, (1,))
+    step = (0.01 / measure.SWING + measure.LONG) / 2 ** measure.STEPS
+    assert max(write, close) <= found[0] <= max(write, close) + step

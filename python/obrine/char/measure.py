@@ -501,11 +501,12 @@ class Characteriser:
     # least pulse widths
 
     def clock_high(self, slew, value):
+        """least CLK high that captures value and then holds it while D goes back in the low phase"""
         ramp = slew / SWING
         wide = ramp + LONG
         first = LEAD + ramp / 2
         edge = first + ramp + 3 * LONG + ramp
-        stop = edge + wide + ramp + LONG + settle(CONSTRAINT_LOAD)
+        stop = edge + wide + ramp + 2 * LONG + settle(CONSTRAINT_LOAD)
         high, low = (self.vdd, 0.0) if value else (0.0, self.vdd)
 
         def point(width, settled):
@@ -515,6 +516,8 @@ class Characteriser:
             clk.pulse(edge, width, self.vdd, ramp)
             d = Wave(low)
             d.move(first + ramp + 2 * LONG, high, HELD_RAMP)
+            # a short high can leave a pulsed latch open, which Q then shows as a second crossing
+            d.move(edge + width + ramp / 2 + LONG / 2, low, HELD_RAMP)
             return self.capture(self.waves(CLK=clk, D=d), stop, edge, ramp, value, settled)
 
         return self.search(point, 0.0, wide)[0]

@@ -46,7 +46,7 @@ that a block mixing Obrine and kit flops sees one grid.
 | internal energy on the Q arcs | supply energy over the same capture, less the state's leakage over the window and half the load's C V^2 at each edge, as the kit's tables take it |
 | setup, hold | bisection, 10 steps, of D's offset from the edge, for D rising and falling, at each CLK and D slew |
 | recovery, removal | bisection of RESET_B's release against the edge; removal is the greater of two histories (a CLK pulse under the reset before the edge, and none) |
-| min_pulse_width | bisection of the CLK high, CLK low and RESET_B low width at each of the pin's slews, the greatest over both captured values (RESET_B: CLK high and low) |
+| min_pulse_width | bisection of the CLK high, CLK low and RESET_B low width at each of the pin's slews, the greatest over both captured values (RESET_B: CLK high and low); after a CLK high pulse, D goes back to the other value 1 ns into the low phase and Q must hold until the next edge, so a pulse that leaves a pulsed latch open fails |
 | RESET_B to Q | the greater of CLK low and CLK high at RESET_B's fall |
 | pin capacitance | charge from the pin's source over its swing, the greatest over the states in which the edge leaves Q unchanged |
 | leakage | one transient that reaches each state and holds it 20 us; the mean supply and input power over its last 10 us |
