@@ -53,9 +53,10 @@ that a block mixing Obrine and kit flops sees one grid.
 | input internal energy | supply energy of each edge that leaves Q unchanged, by when condition; CLK by D and Q, D by CLK and Q; for a reset cell, CLK with Q at 0 also just after a reset, and the greater kept |
 
 A search brackets the pass-fail edge and runs both ends first; a bracket that does not hold the edge
-fails the cell-corner. Searches run at a 20 ps largest step, since they judge 50% crossings alone. On
-ob_tspcff_1 at tt the setup, hold and CLK high points matched a 5 ps step within 0.1 ps and the CLK low
-point within 3 ps, in a third of the time.
+fails the cell-corner. Searches run at a 20 ps largest step, since they judge 50% crossings alone. A
+scratch comparison at commit 6682234 on ob_tspcff_1 at tt (setup and hold of both D edges and the least
+CLK high and low, all at 0.5 ns slews, run once at a 5 ps and once at a 20 ps step) gave the same setup,
+hold and CLK high within 0.1 ps and CLK low within 3 ps, in a third of the time.
 
 A constraint point passes by the capture criterion of design review R8: Q crosses VDD/2 towards the new
 value within 110% of the settled CLK to Q and does not cross back before the next active edge. A removal
