@@ -54,8 +54,8 @@ that a block mixing Obrine and kit flops sees one grid.
 
 A search brackets the pass-fail edge and runs both ends first; a bracket that does not hold the edge
 fails the cell-corner. Searches run at a 20 ps largest step, since they judge 50% crossings alone. A
-scratch comparison at commit 6682234 on ob_tspcff_1 at tt (setup and hold of both D edges and the least
-CLK high and low, all at 0.5 ns slews, run once at a 5 ps and once at a 20 ps step) gave the same setup,
+scratch comparison at commit 6682234 on ob_tspcff_1 at tt (setup of both D edges, hold of a captured 1, and the least
+CLK high and low of both values, all at 0.5 ns slews, run once at a 5 ps and once at a 20 ps step) gave the same setup,
 hold and CLK high within 0.1 ps and CLK low within 3 ps, in a third of the time.
 
 A constraint point passes by the capture criterion of design review R8: Q crosses VDD/2 towards the new
