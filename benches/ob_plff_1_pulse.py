@@ -17,11 +17,12 @@ ENABLE, ENABLE_BAR = "p", "pb"
 STEPS = 10
 BRACKET_PS = (0.0, 400.0)
 
-# in-cell run: CLK rises at 1.05, 3.05 and 5.05 ns (50%), D moves mid low phase before the last
+# in-cell run: CLK rises at 1.05, 3.05 and 5.05 ns (50%), D moves mid low phase before the last, and the
+# run ends short of the next edge
 RAMP = 100e-12
 EDGE = 5.05e-9
 D_SET = 4.5e-9
-CELL_END = 6.5e-9
+CELL_END = 7e-9
 
 # latch run: a long pulse writes the other value, D moves, then the pulse under test
 PRESET = (0.2e-9, 1e-9)
@@ -180,7 +181,7 @@ def cell_pulse(header, netlist, cell, value, vdd, folder):
             found[quantity], end, start = measured(output, quantity)
         except BenchError:
             continue
-        if not (EDGE < start < end < EDGE + 1e-9 and found[quantity] > 0):
+        if not (EDGE < start < end < CELL_END and found[quantity] > 0):
             raise BenchError(f"P's {quantity} writing {value} runs from {start:.4g} to {end:.4g} s, not after the edge")
     return found
 

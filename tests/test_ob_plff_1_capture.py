@@ -11,7 +11,7 @@ import flop_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "ob_plff_1_capture.sp"
 SCHEMATIC = ROOT / "tests" / "cases" / "ob_plff_1.cdl"
-PULSE_HIGH = "+ {15.0n + hold_ps*1p + 100p} 0 {15.1n + hold_ps*1p + 100p} {vdd} {15.3n + hold_ps*1p + 100p} {vdd} {15.4n + hold_ps*1p + 100p} 0"
+PULSE_HIGH = "+ {22.0n + hold_ps*1p + 100p} 0 {22.1n + hold_ps*1p + 100p} {vdd} {22.3n + hold_ps*1p + 100p} {vdd} {22.4n + hold_ps*1p + 100p} 0"
 
 
 def capture_errors(header, folder, *edits):
@@ -33,9 +33,9 @@ def test_the_schematic_captures_every_case(header, tmp_path):
 
 @pytest.mark.parametrize("edit", [
     # D moves well inside the pulse at both firing hold edges: Q races to the new D or never settles
-    (".param hold_ps = 750", ".param hold_ps = 150"),
+    (".param hold_ps = 1200", ".param hold_ps = 150"),
     # the 0-1-0 pulse on D just after the edge, while the pulse is open
-    (PULSE_HIGH, "+ 15.15n 0 15.25n {vdd} 15.45n {vdd} 15.55n 0"),
+    (PULSE_HIGH, "+ 22.15n 0 22.25n {vdd} 22.45n {vdd} 22.55n 0"),
 ])
 def test_a_race_through_the_open_latch_is_counted(header, tmp_path, edit):
     assert capture_errors(header, tmp_path, edit) >= 1

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import energy_scratch  # noqa: E402
 import energy_split  # noqa: E402
 import flop_deck  # noqa: E402
 import ob_plff_1_clk_high  # noqa: E402
+import ob_plff_1_clk_slew  # noqa: E402
 import ob_plff_1_mismatch  # noqa: E402
 import setup_scratch  # noqa: E402
 
@@ -189,3 +191,43 @@ def test_a_header_without_switch_or_seed_is_refused():
         ob_plff_1_mismatch.sample_header(".option seed=1\n.temp 25\n", 2)
     with pytest.raises(ob_plff_1_mismatch.MismatchError):
         ob_plff_1_mismatch.sample_header(".param MC_MM_SWITCH=0\n.temp 25\n", 2)
+
+
+# capture over CLK slews of ob_plff_1
+
+def slew_run(netlist, *args):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "ob_plff_1_clk_slew.py"), str(netlist), *args],
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_clk_edges_have_the_stated_20_to_80_percent_slew():
+    lines = ob_plff_1_clk_slew.sources(1.5e-9).splitlines()
+    words = lines[0].split("PWL(")[1].rstrip(")").split()
+    points = [(float(t), float(v)) for t, v in zip(words[0::2], words[1::2])]
+    (t0, v0), (t1, v1) = points[1], points[2]
+    assert (v0, v1) == (0.0, ob_plff_1_clk_slew.VDD)
+    assert 0.6 * (t1 - t0) == pytest.approx(1.5e-9)
+    assert (t0 + t1) / 2 == pytest.approx(ob_plff_1_clk_slew.EDGES[0])
+
+
+def test_the_first_schematic_fails_to_capture_under_a_slow_clk_edge():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    run = slew_run(ROOT / "tests" / "cases" / "ob_plff_1.cdl", "tt", "0.8")
+    assert run.returncode == 1, run.stderr
+    assert "| tt | 0.8 |" in run.stdout and "FAIL" in run.stdout
+
+
+def test_the_committed_schematic_captures_under_a_slow_clk_edge():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    run = slew_run(ROOT / "cdl" / "ob_plff_1.cdl", "tt", "0.8")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "| pass |" in run.stdout
+
+
+def test_a_netlist_without_the_cell_or_a_bad_corner_is_refused(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other A Y\n.ends\n")
+    assert slew_run(path, "tt", "0.1").returncode == 1
+    assert slew_run(path, "hot", "0.1").returncode == 2

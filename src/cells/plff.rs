@@ -4,18 +4,22 @@ use super::{dev, dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Direction, Model, Topology, Use};
+use crate::topo::{Device, Direction, Model, Topology, Use};
 
-/// device widths in nm, L is poly.1a everywhere
+/// device widths and lengths in nm; L is poly.1a but for the chain's tail and PB's keeper
 struct Sizes {
     n: i64,
     p: i64,
     n_stack: i64,
     n_out: i64,
     p_out: i64,
+    n_tail: i64,
+    l_tail: i64,
+    l_keeper: i64,
 }
 
-const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840 };
+const DRIVE_1: Sizes =
+    Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840, n_tail: 420, l_tail: 3000, l_keeper: 1000 };
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
@@ -25,9 +29,9 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
     supply_ports(&mut t);
     t.port("Q", Direction::Output, Use::Signal);
     t.devices = vec![
-        // delay chain: an inverter, a nand-like stage with stacked pfets, one with stacked nfets
+        // delay chain: an inverter over a long tail, a nand-like stage with stacked pfets, one with stacked nfets
         dev("MP1", P, "c1", "CLK", "VPWR", z.p),
-        dev("MN2", N, "c1", "CLK", "VGND", z.n),
+        dev("MN2", N, "c1", "CLK", "s3", z.n),
         dev("MP3", P, "c2", "c1", "s1", z.p),
         dev("MP4", P, "s1", "c1", "VPWR", z.p),
         dev("MN5", N, "c2", "c1", "VGND", z.n),
@@ -35,7 +39,7 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN7", N, "CKD", "c2", "s2", z.n),
         dev("MN8", N, "s2", "c2", "VGND", z.n),
         // pulse gate
-        dev("MP9", P, "PB", "CLK", "VPWR", z.p),
+        Device { l: z.l_keeper, ..dev("MP9", P, "PB", "P", "VPWR", z.p) },
         dev("MP10", P, "PB", "CKD", "VPWR", z.p),
         dev("MN11", N, "PB", "CLK", "x", z.n_stack),
         dev("MN12", N, "x", "D", "xa", z.n_stack),
@@ -58,6 +62,8 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN28", N, "f2", "QI", "VGND", z.n),
         dev("MP29", P, "Q", "QI", "VPWR", z.p_out),
         dev("MN30", N, "Q", "QI", "VGND", z.n_out),
+        // always on, so that c1 falls late and slowly while a slow CLK edge rises
+        Device { l: z.l_tail, ..dev("MN31", N, "s3", "VPWR", "VGND", z.n_tail) },
     ];
     t
 }
@@ -73,7 +79,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 25);
+    let mut cv = Canvas::new(name, 35);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -133,13 +139,15 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let mn7 = c2g + shared;
     let c1g = mn7 + apart;
     let mp3 = c1g - shared;
-    let clk1 = c1g + contacted;
+    // MN31's gate, at its left edge: its wider strip runs poly.7 past the gate on both sides, from poly.4
+    // clear of MN5's gate to poly.4 short of MN2's
+    let tail = c1g + l / 2 + rule("poly.4") + rule("poly.7");
+    let clk1 = tail + z.l_tail + rule("poly.7") + rule("poly.4") + l / 2;
     let clk2 = clk1 + apart;
-    // the branch pads share one npc box, which reaches up to DB's pad over the p row and must stay
-    // licon.4 clear of MP9's VPWR contact. MN12's pad, on the row over x's drop, keeps poly.2 from
-    // MN13's two rows higher.
-    let mn12 = clk2 + free.max(ct + licon + rule("licon.4") + rule("licon.9"));
+    // MN12's pad, on the row over x's drop, keeps poly.2 from the end of the CLK bar and from MN13's pad
+    // two rows higher
     let pad = licon / 2 + rule("licon.8");
+    let mn12 = clk2 + contacted.max(l / 2 + rule("poly.2") + pad);
     let mn13 = mn12 + 2 * pad + clear(rule("poly.2"), low_gap);
     let mn15 = mn13 + contacted;
     let mn14 = mn15 + free;
@@ -166,7 +174,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // the QI pad of MN28 and MP25 keeps poly.2 from the PB pad beside it
     let qc = fb + free;
     let mc = qc + contacted;
-    let oc = mc + apart;
+    // MP9's gate, at its left edge, between the inverter and the output stage; MP29 shares its VPWR contact
+    // and steps up to full width as MP17 does
+    let keep = mc + apart - l / 2;
+    let oc = keep + z.l_keeper + contacted - l / 2 + step_off;
     if oc + margin > cv.width {
         let message = format!("needs {} nm, has {}", oc + margin, cv.width);
         return Err(BuildError::Drawing { cell: name.into(), message });
@@ -182,22 +193,25 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MP10", ckd, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
         ("MP6", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
         ("MP3", mp3, z.p, c, sh, ["c2", ""], (0, 0)),
-        ("MP4", c1g, z.p, sh, sh, ["", ""], (0, 0)),
+        ("MP4", c1g, z.p, sh, c, ["", "VPWR"], (0, 0)),
         ("MP1", clk1, z.p, c, c, ["VPWR", "c1"], (0, 0)),
-        ("MP9", clk2, z.p, c, c, ["VPWR", "PB"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
         ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
         ("MP26", fb, z.p, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
         ("MP23", mc, z.p, sc, c, ["", "QI"], (0, 0)),
-        ("MP29", oc, z.p_out, c, c, ["VPWR", "Q"], (0, 0)),
+        ("MP29", oc, z.p_out, sc, c, ["", "Q"], (step_off, 0)),
     ] {
         let mut m = mos(pk, w, left, right);
         m.extra = stretch;
         let g = cv.mos(dname, &m, x0(col, &m), pt - w, &nets)?[0];
         gp.insert(dname, g);
     }
+    let mut keeper = mos(pk, z.p, c, sc);
+    keeper.l = z.l_keeper;
+    let g = cv.mos("MP9", &keeper, keep - keeper.first_gate(), pt - z.p, &["PB", "VPWR"])?[0];
+    gp.insert("MP9", g);
 
     // n row
     let mut gn = std::collections::HashMap::new();
@@ -208,7 +222,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN8", c2g, z.n, c, sh, ["VGND", ""], (0, 0)),
         ("MN7", mn7, z.n, sh, c, ["", "CKD"], (0, 0)),
         ("MN5", c1g, z.n, c, sc, ["c2", "VGND"], (0, 0)),
-        ("MN2", clk1, z.n, sc, c, ["", "c1"], (0, 0)),
+        ("MN2", clk1, z.n, sh, c, ["", "c1"], (0, 0)),
         ("MN11", clk2, z.n_stack, c, sc, ["PB", "x"], (0, 0)),
         ("MN12", mn12, z.n_stack, sc, sh, ["", ""], (mn12 - clk2 - contacted, 0)),
         ("MN13", mn13, z.n_stack, sh, sc, ["", "y"], (mn13 - mn12 - shared, 0)),
@@ -227,6 +241,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         let g = cv.mos(dname, &m, x0(col, &m), nb(w), &nets)?[0];
         gn.insert(dname, g);
     }
+    let mut tail_n = mos(nk, z.n_tail, sh, sh);
+    tail_n.l = z.l_tail;
+    tail_n.extra = (reach, reach);
+    let g = cv.mos("MN31", &tail_n, tail - tail_n.first_gate(), nb(z.n_tail), &["", ""])?[0];
+    gn.insert("MN31", g);
 
     // gates joined across the channel
     let across = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
@@ -235,7 +254,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN5", "MP4"),
         ("MN8", "MP6"),
         ("MN16", "MP10"),
-        ("MN11", "MP9"),
         ("MN20", "MP19"),
         ("MN18", "MP17"),
         ("MN28", "MP25"),
@@ -244,6 +262,12 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     ] {
         cv.poly(across(gn[n], gp[p]));
     }
+
+    // MN31's gate: a poly strip up the gap over it to a pad under the VPWR rail
+    let tail_x = tail + z.l_tail / 2;
+    let tie = (p_li.0 + li_pad, p_li.0 + li_pad + licon);
+    cv.poly(Rect::new(tail_x - l / 2, gn["MN31"].y1, tail_x + l / 2, tie.0));
+    cv.poly_contact("VPWR", cut(tail_x, tie), false, false);
 
     // supply contacts to the rails
     let supply: Vec<(String, Rect)> = cv
@@ -258,10 +282,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11 and MP9
+    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11
     let bar = (l3.0 + l3.1) / 2;
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
     cv.poly(Rect::new(clk1, bar - l / 2, clk2 + l / 2, bar + l / 2));
+    cv.poly(Rect::new(gn["MN11"].x0, gn["MN11"].y1, gn["MN11"].x1, bar + l / 2));
 
     // c1: both drains right of the first stage, the column stepping out around CLK's pad, along l1 to a
     // pad on MN5 and MP4, bridged to MP3
@@ -311,22 +336,18 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.mcon("y", cut(y_b, bm));
     cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
 
-    // PB: met1 at t4 crosses the chain from MP10's drain to MP9's, clear of CLK's pin, and met1 at t2
-    // runs on from MN11's drain to the latch. MN11's column stops at t1 to keep its run beside c1's step
-    // short.
+    // PB: met1 at t4 crosses the chain from MP10's drain to MN11's, clear of CLK's pin, and met1 at t2 runs
+    // on from MN11's drain to the latch and the keeper. MN11's column stops at t1 to keep its run beside
+    // c1's step short.
     let p_top = (p_li.1 - licon, p_li.1);
     let pb_l = ckd - ct;
     let pb_n = clk2 - ct;
-    let pb_p = clk2 + ct;
     cv.li("PB", column(pb_l, t4.0, p_li.1));
     cv.mcon("PB", cut(pb_l, t4));
-    cv.li("PB", column(pb_p, t2.0, p_li.1));
-    cv.mcon("PB", cut(pb_p, t4));
-    cv.met1("PB", strap(cut(pb_l, t4), cut(pb_p, t4)));
-    cv.mcon("PB", cut(pb_p, t2));
+    cv.met1("PB", strap(cut(pb_l, t4), cut(pb_n, t4)));
     cv.li("PB", column(pb_n, n_li.0, t1.1));
     cv.mcon("PB", cut(pb_n, t1));
-    cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t2.1));
+    cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t4.1));
 
     // x: both ends of the branch strip up to met1 at t1
     let x_n = clk2 + ct;
@@ -392,7 +413,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("PB", cut(fb, pb_row), false, false);
     cv.li("PB", column(fb, pb_row.0 - li_pad, t2.1));
     cv.mcon("PB", cut(fb, t2));
-    cv.met1("PB", strap(cut(pb_n, t2), cut(fb, t2)));
+    // the keeper's drain down to t2
+    let pb_k = keep + l / 2 - ct;
+    cv.li("PB", column(pb_k, t2.0, p_li.1));
+    cv.mcon("PB", cut(pb_k, t2));
+    cv.met1("PB", strap(cut(pb_n, t2), cut(pb_k, t2)));
 
     // P: drains straight across, met1 at t1 to a pad between MN21 and MP26, whose poly jogs to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
@@ -400,7 +425,13 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("P", cut(p_pad, p_row), false, false);
     cv.li("P", column(p_pad, t1.0, p_row.1 + li_pad));
     cv.mcon("P", cut(p_pad, t1));
-    cv.met1("P", strap(cut(p_x, t1), cut(p_pad, t1)));
+    // P at the keeper: a pad at l1 under its gate, on from t1
+    let p_k = keep + z.l_keeper / 2;
+    cv.poly_contact("P", cut(p_k, l1), false, false);
+    cv.poly(Rect::new(p_k - pad, l1.1, p_k + pad, gp["MP9"].y0));
+    cv.li("P", column(p_k, t1.0, l1.1));
+    cv.mcon("P", cut(p_k, t1));
+    cv.met1("P", strap(cut(p_x, t1), cut(p_k, t1)));
     let low_p = (p_row.0 - ea, p_row.0 - ea + l);
     cv.poly(Rect::new(gn["MN21"].x0, gn["MN21"].y1, gn["MN21"].x1, low_p.1));
     cv.poly(Rect::new(gn["MN21"].x0, low_p.0, p_pad, low_p.1));
@@ -428,7 +459,8 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("M", cut(mc, l1), false, false);
 
     // QI: the inverter's drains joined by a column that steps right round MN24's pad, met1 at t3, along
-    // l3 to the pad on MN28 and MP25 and to the output stage's pad over its supply contact
+    // l3 to the pad on MN28 and MP25, and on t3 past the keeper to the output stage's pad over its supply
+    // contact
     let qi_x = mc + ct;
     let qi_out = mc + licon / 2 + li_space + licon / 2;
     let qi_y = (l1.0 - li_pad - li_space, l1.1 + li_pad + li_space);
@@ -437,11 +469,13 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("QI", Rect::new(qi_x - licon / 2, qi_y.1, qi_out + licon / 2, qi_y.1 + licon));
     cv.li("QI", column(qi_x, qi_y.1, p_li.1));
     cv.mcon("QI", cut(qi_out, t3));
-    cv.met1("QI", strap(cut(mn13, t3), cut(qi_out, t3)));
     cv.poly_contact("QI", cut(qc, l3), false, true);
+    cv.li("QI", span(qc, qi_out, l3));
     let q_inv = oc - step;
-    cv.li("QI", span(qc, q_inv, l3));
     cv.poly_contact("QI", cut(q_inv, l3), false, false);
+    cv.li("QI", column(q_inv, l3.0, t3.1));
+    cv.mcon("QI", cut(q_inv, t3));
+    cv.met1("QI", strap(cut(mn13, t3), cut(q_inv, t3)));
 
     // Q: both drains straight across, widened to a pin-grid column
     let q_x = oc + ct;
