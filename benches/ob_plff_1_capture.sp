@@ -1,7 +1,7 @@
 ob_plff_1 capture bench
 
-* D held this long after the rising edge (50% to 50%): P falls 1118 ps after the edge at ss_100C_1v80 on
-* the extracted cell, and the race cases fail there with 950 ps
+* D held this long after the rising edge (50% to 50%): P falls 1066 ps after the edge at ss_100C_1v80 on
+* the extracted cell, and the race cases fail there with 900 ps
 .param hold_ps = 1200
 
 * supplies

@@ -64,6 +64,29 @@ def test_a_write_needs_one_crossing_within_110_percent():
     assert not writes(settled, [])
 
 
+def test_q_must_hold_within_10_percent_after_d_returns():
+    holds, vdd = ob_plff_1_clk_high.holds, ob_plff_1_clk_high.VDD
+    assert holds(1, (0.9 * vdd, vdd)) and not holds(1, (0.89 * vdd, vdd))
+    assert holds(0, (0.0, 0.1 * vdd)) and not holds(0, (0.0, 0.11 * vdd))
+
+
+def short_high(netlist):
+    """Q's crossings, and whether Q holds, writing 1 at ss with a 500 ps high phase"""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    times, span = ob_plff_1_clk_high.run(netlist, "ob_plff_1", "ss", 1, 500e-12)
+    return len(times), ob_plff_1_clk_high.holds(1, span)
+
+
+def test_a_latch_left_open_in_the_low_phase_fails():
+    # MP9 as a keeper on P: PB has no pull-up when CLK falls before CKD, so Q follows D's return
+    assert short_high(ROOT / "tests" / "cases" / "ob_plff_1_keeper.spice") == (2, False)
+
+
+def test_the_committed_schematic_holds_after_a_short_high_phase():
+    assert short_high(ROOT / "cdl" / "ob_plff_1.cdl") == (1, True)
+
+
 # energy
 
 def test_patterns_have_their_named_activity():

@@ -6,7 +6,7 @@ use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
 use crate::topo::{Device, Direction, Model, Topology, Use};
 
-/// device widths and lengths in nm; L is poly.1a but for the chain's tail and PB's keeper
+/// device widths and lengths in nm; L is poly.1a but for the chain's tail
 struct Sizes {
     n: i64,
     p: i64,
@@ -15,11 +15,10 @@ struct Sizes {
     p_out: i64,
     n_tail: i64,
     l_tail: i64,
-    l_keeper: i64,
 }
 
 const DRIVE_1: Sizes =
-    Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840, n_tail: 420, l_tail: 3000, l_keeper: 1000 };
+    Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840, n_tail: 420, l_tail: 3000 };
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
@@ -39,7 +38,7 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN7", N, "CKD", "c2", "s2", z.n),
         dev("MN8", N, "s2", "c2", "VGND", z.n),
         // pulse gate
-        Device { l: z.l_keeper, ..dev("MP9", P, "PB", "P", "VPWR", z.p) },
+        dev("MP9", P, "PB", "CLK", "VPWR", z.p),
         dev("MP10", P, "PB", "CKD", "VPWR", z.p),
         dev("MN11", N, "PB", "CLK", "x", z.n_stack),
         dev("MN12", N, "x", "D", "xa", z.n_stack),
@@ -79,7 +78,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 35);
+    let mut cv = Canvas::new(name, 32);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -143,6 +142,8 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // clear of MN5's gate to poly.4 short of MN2's
     let tail = c1g + l / 2 + rule("poly.4") + rule("poly.7");
     let clk1 = tail + z.l_tail + rule("poly.7") + rule("poly.4") + l / 2;
+    // MP9 shares MP1's VPWR contact, in the p row over MN31
+    let mp9 = clk1 - contacted;
     let clk2 = clk1 + apart;
     // MN12's pad, on the row over x's drop, keeps poly.2 from the end of the CLK bar and from MN13's pad
     // two rows higher
@@ -174,10 +175,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // the QI pad of MN28 and MP25 keeps poly.2 from the PB pad beside it
     let qc = fb + free;
     let mc = qc + contacted;
-    // MP9's gate, at its left edge, between the inverter and the output stage; MP29 shares its VPWR contact
-    // and steps up to full width as MP17 does
-    let keep = mc + apart - l / 2;
-    let oc = keep + z.l_keeper + contacted - l / 2 + step_off;
+    let oc = mc + apart;
     if oc + margin > cv.width {
         let message = format!("needs {} nm, has {}", oc + margin, cv.width);
         return Err(BuildError::Drawing { cell: name.into(), message });
@@ -194,24 +192,21 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MP6", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
         ("MP3", mp3, z.p, c, sh, ["c2", ""], (0, 0)),
         ("MP4", c1g, z.p, sh, c, ["", "VPWR"], (0, 0)),
-        ("MP1", clk1, z.p, c, c, ["VPWR", "c1"], (0, 0)),
+        ("MP9", mp9, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
+        ("MP1", clk1, z.p, sc, c, ["", "c1"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
         ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
         ("MP26", fb, z.p, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
         ("MP23", mc, z.p, sc, c, ["", "QI"], (0, 0)),
-        ("MP29", oc, z.p_out, sc, c, ["", "Q"], (step_off, 0)),
+        ("MP29", oc, z.p_out, c, c, ["VPWR", "Q"], (0, 0)),
     ] {
         let mut m = mos(pk, w, left, right);
         m.extra = stretch;
         let g = cv.mos(dname, &m, x0(col, &m), pt - w, &nets)?[0];
         gp.insert(dname, g);
     }
-    let mut keeper = mos(pk, z.p, c, sc);
-    keeper.l = z.l_keeper;
-    let g = cv.mos("MP9", &keeper, keep - keeper.first_gate(), pt - z.p, &["PB", "VPWR"])?[0];
-    gp.insert("MP9", g);
 
     // n row
     let mut gn = std::collections::HashMap::new();
@@ -282,11 +277,13 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11
+    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11; MP9's gate joins MP1's
+    // under their shared contact
     let bar = (l3.0 + l3.1) / 2;
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
     cv.poly(Rect::new(clk1, bar - l / 2, clk2 + l / 2, bar + l / 2));
     cv.poly(Rect::new(gn["MN11"].x0, gn["MN11"].y1, gn["MN11"].x1, bar + l / 2));
+    cv.poly(Rect::new(gp["MP9"].x0, gp["MP9"].y0 - l, gp["MP1"].x1, gp["MP9"].y0));
 
     // c1: both drains right of the first stage, the column stepping out around CLK's pad, along l1 to a
     // pad on MN5 and MP4, bridged to MP3
@@ -336,15 +333,19 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.mcon("y", cut(y_b, bm));
     cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
 
-    // PB: met1 at t4 crosses the chain from MP10's drain to MN11's, clear of CLK's pin, and met1 at t2 runs
-    // on from MN11's drain to the latch and the keeper. MN11's column stops at t1 to keep its run beside
-    // c1's step short.
+    // PB: met1 at t4 crosses the chain from MP10's drain past MP9's to MN11's, clear of CLK's pin, and met1
+    // at t2 runs on from MN11's drain to the latch. MN11's column stops at t1 to keep its run beside c1's
+    // step short. MP9's drain meets t4 with an mcon raised a li space over c1's run on l1.
     let p_top = (p_li.1 - licon, p_li.1);
     let pb_l = ckd - ct;
     let pb_n = clk2 - ct;
     cv.li("PB", column(pb_l, t4.0, p_li.1));
     cv.mcon("PB", cut(pb_l, t4));
     cv.met1("PB", strap(cut(pb_l, t4), cut(pb_n, t4)));
+    let pb_p = mp9 - ct;
+    let raised = (l1.1 + li_space, l1.1 + li_space + licon);
+    cv.li("PB", column(pb_p, raised.0, p_li.1));
+    cv.mcon("PB", cut(pb_p, raised));
     cv.li("PB", column(pb_n, n_li.0, t1.1));
     cv.mcon("PB", cut(pb_n, t1));
     cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t4.1));
@@ -413,11 +414,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("PB", cut(fb, pb_row), false, false);
     cv.li("PB", column(fb, pb_row.0 - li_pad, t2.1));
     cv.mcon("PB", cut(fb, t2));
-    // the keeper's drain down to t2
-    let pb_k = keep + l / 2 - ct;
-    cv.li("PB", column(pb_k, t2.0, p_li.1));
-    cv.mcon("PB", cut(pb_k, t2));
-    cv.met1("PB", strap(cut(pb_n, t2), cut(pb_k, t2)));
+    cv.met1("PB", strap(cut(pb_n, t2), cut(fb, t2)));
 
     // P: drains straight across, met1 at t1 to a pad between MN21 and MP26, whose poly jogs to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
@@ -425,13 +422,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("P", cut(p_pad, p_row), false, false);
     cv.li("P", column(p_pad, t1.0, p_row.1 + li_pad));
     cv.mcon("P", cut(p_pad, t1));
-    // P at the keeper: a pad at l1 under its gate, on from t1
-    let p_k = keep + z.l_keeper / 2;
-    cv.poly_contact("P", cut(p_k, l1), false, false);
-    cv.poly(Rect::new(p_k - pad, l1.1, p_k + pad, gp["MP9"].y0));
-    cv.li("P", column(p_k, t1.0, l1.1));
-    cv.mcon("P", cut(p_k, t1));
-    cv.met1("P", strap(cut(p_x, t1), cut(p_k, t1)));
+    cv.met1("P", strap(cut(p_x, t1), cut(p_pad, t1)));
     let low_p = (p_row.0 - ea, p_row.0 - ea + l);
     cv.poly(Rect::new(gn["MN21"].x0, gn["MN21"].y1, gn["MN21"].x1, low_p.1));
     cv.poly(Rect::new(gn["MN21"].x0, low_p.0, p_pad, low_p.1));
@@ -459,8 +450,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly_contact("M", cut(mc, l1), false, false);
 
     // QI: the inverter's drains joined by a column that steps right round MN24's pad, met1 at t3, along
-    // l3 to the pad on MN28 and MP25, and on t3 past the keeper to the output stage's pad over its supply
-    // contact
+    // l3 to the pad on MN28 and MP25 and to the output stage's pad over its supply contact
     let qi_x = mc + ct;
     let qi_out = mc + licon / 2 + li_space + licon / 2;
     let qi_y = (l1.0 - li_pad - li_space, l1.1 + li_pad + li_space);
@@ -469,13 +459,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("QI", Rect::new(qi_x - licon / 2, qi_y.1, qi_out + licon / 2, qi_y.1 + licon));
     cv.li("QI", column(qi_x, qi_y.1, p_li.1));
     cv.mcon("QI", cut(qi_out, t3));
+    cv.met1("QI", strap(cut(mn13, t3), cut(qi_out, t3)));
     cv.poly_contact("QI", cut(qc, l3), false, true);
-    cv.li("QI", span(qc, qi_out, l3));
     let q_inv = oc - step;
+    cv.li("QI", span(qc, q_inv, l3));
     cv.poly_contact("QI", cut(q_inv, l3), false, false);
-    cv.li("QI", column(q_inv, l3.0, t3.1));
-    cv.mcon("QI", cut(q_inv, t3));
-    cv.met1("QI", strap(cut(mn13, t3), cut(q_inv, t3)));
 
     // Q: both drains straight across, widened to a pin-grid column
     let q_x = oc + ct;
