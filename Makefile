@@ -41,11 +41,9 @@ views: cells
 extract: cells
 	signoff extract signoff/obrine.toml
 
-# every listed cell at tt_025C_1v80 and ss_100C_1v80, nproc runs at once, then one Liberty file a corner
-# ob_plff_1 stays out until it captures over the kit's CLK slew grid (signoff/pending)
-LIB_CELLS := ob_tspcff_1 ob_tspcffrn_1
+# every cell at tt_025C_1v80 and ss_100C_1v80, nproc runs at once, then one Liberty file a corner
 liberty: $(PYTHON) extract
-	PYTHONPATH=python $(PYTHON) -m obrine.char.build --cells $(LIB_CELLS) --out $(LIB_OUT)
+	PYTHONPATH=python $(PYTHON) -m obrine.char.build --out $(LIB_OUT)
 
 # behavioural models whose specify delays and limits come from the tt Liberty file
 verilog: $(PYTHON)

@@ -19,7 +19,12 @@ grep -qiE "^\.subckt[[:space:]]+$cell([[:space:]]|$)" "$netlist" || { echo "$net
 scratch=$(mktemp -d "${TMPDIR:-/tmp}/ob_deck.$(basename "$deck" .sp).$corner.XXXXXX")
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$scratch/.spiceinit"
 
-vectors="v(CLK) v(D) v(Q) v(xdut.x) v(xdut.y) v(xdut.qb)"
+# inner nets that the cell has, as its device lines name them
+nets=$(awk 'tolower(substr($1, 1, 1)) ~ /[xm]/ { for (i = 2; i <= 5; i++) print tolower($i) }' "$netlist" | sort -u)
+vectors="v(CLK) v(D) v(Q)"
+for net in x y qb pb p m qi; do
+    grep -qx "$net" <<<"$nets" && vectors="$vectors v(xdut.$net)"
+done
 grep -qiE '^xdut .*RESET_B' "$deck" && vectors="$vectors v(RESET_B)"
 
 # top deck
