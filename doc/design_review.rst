@@ -45,23 +45,26 @@ signoff/pending.
      - The arc is non_unate, with cell_fall the opening delay plus the pulse width, both from the CLK
        rise, and PULSE carries ``pulse_clock : rise_triggered_high_pulse``. The generated-clock form
        is dropped.
-     - pending: ob_pgen_2 (brief:ob_pgen_2), characteriser (brief:characteriser), the block's test of
-       one hold path into ob_plat_1 against the calculated closing edge (brief:lfsrctr-hold-test).
+     - pending: ob_pgen_2 (brief:ob_pgen_2), the block's test of one hold path into ob_plat_1 against
+       the calculated closing edge (brief:lfsrctr-hold-test).
    * - R4
      - Characterisation at four corners and the Qcrit study run far past the 60 min CI limit.
      - high
      - Liberty at two corners, a whole cell-corner a worker with nproc workers, CI's qcrit rows
        injecting the stated least Qcrit once, bisection in 8 steps, the study in ``make study`` with
        one cell in CI, and a budget of 30 min on 8 cores.
-     - The stage times that .ci/run prints, kept in doc/runs.md. pending: characteriser
-       (brief:characteriser), qcrit bench (brief:qcrit-bench), study (brief:study).
+     - The stage times that .ci/run prints, kept in doc/runs.md with the transients and time of each
+       cell-corner of the characterisation stage. The characteriser bisects in 10 steps, not 8, for
+       steps of 4 ps at tt's 0.5 ns constraint slews. pending: qcrit bench (brief:qcrit-bench), study
+       (brief:study).
    * - R5
      - 7 by 7 constraint tables and leakage over every input vector exceed the transient cap.
      - high
      - 3 by 3 constraint tables, ob_plff4_1's four D pins searched in the same transients, leakage
        from one stepped transient, and a budget per cell from its pins that fails the stage when
        exceeded.
-     - pending: characteriser (brief:characteriser).
+     - python/obrine/char: 3 by 3 constraint tables, leakage from one transient that holds each state
+       in turn, and a transient budget a cell-corner that fails it when spent (doc/characterisation.md).
    * - R6
      - Judging Q after the next edge never counts a hold-phase upset, because that edge rewrites
        every storage node.
@@ -81,8 +84,9 @@ signoff/pending.
        does not cross VDD/2 again before the next active edge. A removal point passes when Q stays at
        the reset value until the next edge.
      - benches/ob_plff_1_capture.sp judges every capture of ob_plff_1 this way and moves D at the stated
-       hold time of 750 ps; its hold cases fail at ss_100C_1v80 with 550 ps (doc/cells/ob_plff_1.md).
-       Pending: the characteriser's capture and removal criterion (brief:characteriser).
+       hold time of 1200 ps; its hold cases fail at ss_100C_1v80 with 900 ps (doc/cells/ob_plff_1.md).
+       The characteriser judges every constraint point by this criterion and every removal point by Q
+       holding the reset value (python/obrine/char/judge.py, tests/test_char_judge.py).
    * - R9
      - The integrated energy of an ideal source cancels over a cycle and drops the clock-pin energy.
      - medium
@@ -106,23 +110,25 @@ signoff/pending.
      - The block is routed at the typical corner with the judged tt Liberty and signed off by the
        library's routed check. Slow and fast Liberty come later under a cells configuration of their
        own. [[rebuilt]] names verilog/.
-     - pending: routed block (brief:lfsrctr), block sign-off (brief:lfsrctr-signoff), Verilog models
-       (brief:verilog).
+     - verilog/ is under [[rebuilt]] in signoff/obrine.toml. pending: routed block (brief:lfsrctr),
+       block sign-off (brief:lfsrctr-signoff).
    * - R12
      - A corner without Liberty was thought to fail liberty and arcs for every cell.
      - low
      - None. Signoff notes a corner with no Liberty and runs logic and arcs at the corners that have
        one, so ff_125C_1v80 stays for the retention bench. Every spec row names its corners with a
        reason.
-     - Signoff's liberty check once Liberty exists. pending: Liberty at tt_025C_1v80
-       (brief:liberty-tt_025C_1v80) and ss_100C_1v80 (brief:liberty-ss_100C_1v80).
+     - Signoff's liberty check passes the libraries of tt_025C_1v80 and ss_100C_1v80 and notes
+       ff_125C_1v80 as a corner with no lib, where logic still runs (doc/runs.md).
    * - R13
      - The kit's Liberty lies 8% to 39% from ngspice on its unextracted netlist and has no table at
        ss 1.8 V.
      - medium
      - The kit bench holds our cell's CLK to Q at one point to our own Liberty table, which signoff
        re-simulates.
-     - pending: kit bench (brief:kit-bench), Liberty (brief:liberty-tt_025C_1v80).
+     - tests/test_char_views.py holds the committed tt Liberty's CLK to Q at the centre of the grid to
+       each cell's capture bench run at that slew and load, within 2%. pending: kit bench
+       (brief:kit-bench).
    * - S1
      - The block's load on PULSE narrows the pulse at a latch below its write pulse, and no timing,
        DRC, LVS or pulse row sees it.
@@ -137,11 +143,12 @@ signoff/pending.
      - high
      - The characteriser finds the least CLK high, CLK low and RESET_B low widths by bisection at
        each Liberty corner, writes them as min_pulse_width and counts their runs in the cell's budget.
-     - pending: characteriser and Liberty (brief:min-pulse-width). For ob_tspcff_1 the case holds:
-       the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
-       0.2 ns low phase (0.175 ns in the first drawing), which no setup or hold value shows. For
-       ob_plff_1, benches/ob_plff_1_clk_high.py finds 373 ps of CLK high at ss_100C_1v80 as the
-       least that still writes both values (doc/cells/ob_plff_1.md).
+     - min_pulse_width of CLK high, CLK low and RESET_B low in both libraries, by the pin's slew
+       (doc/characterisation.md). The CLK high search also moves D in the following low phase, since a
+       keeper variant of ob_plff_1 (8692191, tests/cases/ob_plff_1_keeper.spice) left its latch open
+       after a short high; benches/ob_plff_1_clk_high.py checks the same. For ob_tspcff_1 the case
+       holds: the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
+       0.2 ns low phase, which no setup or hold value shows.
    * - S3
      - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
        which it floats after D switches.
@@ -155,7 +162,9 @@ signoff/pending.
      - medium
      - The characteriser measures the supply energy of CLK rise and fall with Q unchanged, for each D
        state and CLK slew, writes it as internal_power on CLK and counts the runs in the budget.
-     - pending: characteriser and Liberty (brief:clk-internal-power).
+     - internal_power on CLK for each D and Q state and CLK slew in both libraries. For a cell with a
+       reset, the entries with Q at 0 are the greater of the edges after a capture and the first edges
+       after a reset (doc/characterisation.md).
    * - P1
      - A block on the sky130hd platform with eight ob_tspcff_1 stopped at global routing with DRT-0073,
        no access point for CLK. The LEF wrote the met1 strap that joins CLK's li1 pieces as OBS, and it
@@ -181,5 +190,5 @@ signoff/pending.
        low, tt), so one D internal_power entry cannot lie within a factor of 1.35 of both.
      - medium
      - D's internal_power carries when conditions on CLK and the stored state.
-     - pending: characteriser and Liberty (brief:d-internal-power).
+     - internal_power on D with when conditions on CLK and Q in both libraries.
 
