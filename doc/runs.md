@@ -125,3 +125,37 @@ characterised yet; routed was open. The .mag run passed its drawn checks and the
 The characterisation took 1409 s of one core in all. A 2-core machine runs two cell-corners at a time,
 so this stage would take about 1409 / 2 + 277 / 2, some 14 minutes with pcells beside it, and the whole
 script about 18 minutes.
+
+## Commit 84c857e
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome22 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared. A helper job of up to three ngspice processes shared the machine (load average 6 to 8 on 8 cores), so every time here is longer than on an idle machine.
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 5 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 27 | 0 |
+| pcells | `signoff run signoff/pcells.toml`, beside the characterisation | 541 | 0 |
+| characterise | `make liberty` and `make verilog` into build/lib and build/verilog, every cell | 899 | 0 |
+| tests | `make extract`, `cargo test`, pytest (158 passed, 2 listed misses) | 161 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault | 56 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 32 | 0 |
+| total | wall clock, pcells inside characterise | 1180 | 0 |
+
+| cell | corner | transients | time (s) |
+|---|---|---|---|
+| ob_tspcff_1 | tt_025C_1v80 | 642 | 380 |
+| ob_tspcff_1 | ss_100C_1v80 | 642 | 463 |
+| ob_tspcffrn_1 | tt_025C_1v80 | 1095 | 722 |
+| ob_tspcffrn_1 | ss_100C_1v80 | 1095 | 896 |
+| ob_plff_1 | tt_025C_1v80 | 642 | 645 |
+| ob_plff_1 | ss_100C_1v80 | 642 | 873 |
+
+The GDS run ended SIGNOFF OPEN with routed alone open (block/lfsrctr is not built). lock, drc, abutment,
+lvs, pex, lef, original, spec (six rows), rebuilt (lef/, cdl/, lib/ and verilog/), liberty (41 items),
+logic (16 items, at ff_125C_1v80 too), arcs (119 items), goals and faults passed for all three cells.
+The .mag run passed its drawn checks and the six spec rows.
+
+The characterisation took 3979 s of one core on the loaded machine, 4758 transients in all. A 2-core
+machine runs two cell-corners at a time, so the stage would take about 3979 / 2 s, 33 minutes, with
+pcells beside it, and the whole script under 40 minutes, inside the specification's 60. On 8 cores the
+longest cell-corner sets the stage, about 15 minutes here.
