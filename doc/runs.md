@@ -156,6 +156,7 @@ logic (16 items, at ff_125C_1v80 too), arcs (119 items), goals and faults passed
 The .mag run passed its drawn checks and the six spec rows.
 
 The characterisation took 3979 s of one core on the loaded machine, 4758 transients in all. A 2-core
-machine runs two cell-corners at a time, so the stage would take about 3979 / 2 s, 33 minutes, with
-pcells beside it, and the whole script under 40 minutes, inside the specification's 60. On 8 cores the
-longest cell-corner sets the stage, about 15 minutes here.
+machine runs two cell-corners at a time, so the stage would take about 3979 / 2 s, 33 minutes, and
+pcells beside it adds about half its 541 s. With the other stages (281 s) the whole script comes to about
+42 minutes, inside the specification's 60. On 8 cores the longest cell-corner sets the stage, about 15
+minutes here.
