@@ -4,18 +4,20 @@ use super::{dev, dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Direction, Model, Topology, Use};
+use crate::topo::{Device, Direction, Model, Topology, Use};
 
-/// device widths in nm, L is poly.1a everywhere
+/// device sizes in nm; L is poly.1a but for the held-on nfet of the chain's first stage
 struct Sizes {
     n: i64,
     p: i64,
+    n_chain: i64,
+    l_chain: i64,
     n_stack: i64,
     n_out: i64,
     p_out: i64,
 }
 
-const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840 };
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_chain: 420, l_chain: 1000, n_stack: 550, n_out: 550, p_out: 840 };
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
@@ -25,15 +27,17 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
     supply_ports(&mut t);
     t.port("Q", Direction::Output, Use::Signal);
     t.devices = vec![
-        // delay chain: an inverter, a nand-like stage with stacked pfets, one with stacked nfets
+        // delay chain: three inversions. The first pulls c1 down through two clocked nfets over MN4, which
+        // is held on, so that c1 falls only once CLK is well up and a slow CLK edge delays the window
+        // about as much as it delays the pulse gate.
         dev("MP1", P, "c1", "CLK", "VPWR", z.p),
-        dev("MN2", N, "c1", "CLK", "VGND", z.n),
-        dev("MP3", P, "c2", "c1", "s1", z.p),
-        dev("MP4", P, "s1", "c1", "VPWR", z.p),
-        dev("MN5", N, "c2", "c1", "VGND", z.n),
-        dev("MP6", P, "CKD", "c2", "VPWR", z.p),
-        dev("MN7", N, "CKD", "c2", "s2", z.n),
-        dev("MN8", N, "s2", "c2", "VGND", z.n),
+        dev("MN2", N, "c1", "CLK", "s1", z.n_chain),
+        dev("MN3", N, "s1", "CLK", "s0", z.n_chain),
+        Device { l: z.l_chain, ..dev("MN4", N, "s0", "VPWR", "VGND", z.n_chain) },
+        dev("MP5", P, "c2", "c1", "VPWR", z.p),
+        dev("MN6", N, "c2", "c1", "VGND", z.n_chain),
+        dev("MP7", P, "CKD", "c2", "VPWR", z.p),
+        dev("MN8", N, "CKD", "c2", "VGND", z.n),
         // pulse gate
         dev("MP9", P, "PB", "CLK", "VPWR", z.p),
         dev("MP10", P, "PB", "CKD", "VPWR", z.p),
@@ -73,7 +77,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 25);
+    let mut cv = Canvas::new(name, 28);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -101,7 +105,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
     let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
     let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
-    let n_li = (nb(z.n) + (z.n - licon) / 2 - li_pad, nb(z.n) + (z.n + licon) / 2 + li_pad);
+    let contact_li = |w: i64| (nb(w) + (w - licon) / 2 - li_pad, nb(w) + (w + licon) / 2 + li_pad);
+    let n_li = contact_li(z.n);
+    let chain_li = contact_li(z.n_chain);
     let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
     let cut = |cx: i64, r: (i64, i64)| Rect::new(cx - licon / 2, r.0, cx - licon / 2 + licon, r.1);
     let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
@@ -130,10 +136,12 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // MN16 keeps poly.7 of full-width diffusion from where MN8's narrower strip steps up to it
     let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
     let c2g = ckd + contacted + step_off;
-    let mn7 = c2g + shared;
-    let c1g = mn7 + apart;
-    let mp3 = c1g - shared;
-    let clk1 = c1g + contacted;
+    let c1g = c2g + apart;
+    // the first stage's pull-down runs on from MN6's VGND contact: MN4, then MN3 and MN2 over uncontacted
+    // nodes, so that MN4's long gate costs no contact
+    let mn4 = c1g + contacted - l / 2 + z.l_chain / 2;
+    let mn3 = mn4 + z.l_chain / 2 + shared - l / 2;
+    let clk1 = mn3 + shared;
     let clk2 = clk1 + apart;
     // the branch pads share one npc box, which reaches up to DB's pad over the p row and must stay
     // licon.4 clear of MP9's VPWR contact. MN12's pad, on the row over x's drop, keeps poly.2 from
@@ -174,15 +182,15 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
 
     let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
     let (c, sc, sh) = (End::Contact, End::SharedContact, End::Shared);
-    let x0 = |col: i64, m: &Mos| col - l / 2 - m.first_gate();
+    let x0 = |col: i64, m: &Mos| col - m.l / 2 - m.first_gate();
+    let length = |dname: &str| topo.devices.iter().find(|d| d.name == dname).map_or(l, |d| d.l);
 
     // p row
     let mut gp = std::collections::HashMap::new();
     for (dname, col, w, left, right, nets, stretch) in [
         ("MP10", ckd, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
-        ("MP6", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
-        ("MP3", mp3, z.p, c, sh, ["c2", ""], (0, 0)),
-        ("MP4", c1g, z.p, sh, sh, ["", ""], (0, 0)),
+        ("MP7", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
+        ("MP5", c1g, z.p, c, c, ["c2", "VPWR"], (0, 0)),
         ("MP1", clk1, z.p, c, c, ["VPWR", "c1"], (0, 0)),
         ("MP9", clk2, z.p, c, c, ["VPWR", "PB"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
@@ -205,10 +213,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let reach = rule("poly.7") - rule("poly.2") / 2;
     for (dname, col, w, left, right, nets, stretch) in [
         ("MN16", ckd, z.n_stack, c, sh, ["y", ""], (0, reach)),
-        ("MN8", c2g, z.n, c, sh, ["VGND", ""], (0, 0)),
-        ("MN7", mn7, z.n, sh, c, ["", "CKD"], (0, 0)),
-        ("MN5", c1g, z.n, c, sc, ["c2", "VGND"], (0, 0)),
-        ("MN2", clk1, z.n, sc, c, ["", "c1"], (0, 0)),
+        ("MN8", c2g, z.n, c, c, ["VGND", "CKD"], (0, 0)),
+        ("MN6", c1g, z.n_chain, c, sc, ["c2", "VGND"], (0, 0)),
+        ("MN4", mn4, z.n_chain, sc, sh, ["", ""], (0, 0)),
+        ("MN3", mn3, z.n_chain, sh, sh, ["", ""], (0, 0)),
+        ("MN2", clk1, z.n_chain, sh, c, ["", "c1"], (0, 0)),
         ("MN11", clk2, z.n_stack, c, sc, ["PB", "x"], (0, 0)),
         ("MN12", mn12, z.n_stack, sc, sh, ["", ""], (mn12 - clk2 - contacted, 0)),
         ("MN13", mn13, z.n_stack, sh, sc, ["", "y"], (mn13 - mn12 - shared, 0)),
@@ -223,6 +232,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN30", oc, z.n_out, c, c, ["VGND", "Q"], (0, 0)),
     ] {
         let mut m = mos(nk, w, left, right);
+        m.l = length(dname);
         m.extra = stretch;
         let g = cv.mos(dname, &m, x0(col, &m), nb(w), &nets)?[0];
         gn.insert(dname, g);
@@ -232,8 +242,8 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let across = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
     for (n, p) in [
         ("MN2", "MP1"),
-        ("MN5", "MP4"),
-        ("MN8", "MP6"),
+        ("MN6", "MP5"),
+        ("MN8", "MP7"),
         ("MN16", "MP10"),
         ("MN11", "MP9"),
         ("MN20", "MP19"),
@@ -244,6 +254,13 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     ] {
         cv.poly(across(gn[n], gp[p]));
     }
+
+    // MN4's gate up to a VPWR pad over the bare stretch of the p row between MP5 and MP1, from the gate's
+    // right end, so that the pad's npc keeps npc.2 from c1's and is not bridged over MP5's contact
+    let tie = (p_li.0 + li_pad, p_li.0 + li_pad + licon);
+    let tie_x = gn["MN4"].x1 - l / 2;
+    cv.poly(Rect::new(tie_x - l / 2, gn["MN4"].y1, tie_x + l / 2, tie.0));
+    cv.poly_contact("VPWR", cut(tie_x, tie), false, false);
 
     // supply contacts to the rails
     let supply: Vec<(String, Rect)> = cv
@@ -258,42 +275,44 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11 and MP9
+    // CLK: pad at l3 on the first stage, widened left over MN3's gate, and a poly bar on the same row to
+    // MN11 and MP9
     let bar = (l3.0 + l3.1) / 2;
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
+    cv.poly(Rect::new(mn3 - l / 2, l3.0 - ea, clk1, l3.1 + ea));
+    cv.poly(Rect::new(gn["MN3"].x0, gn["MN3"].y1, gn["MN3"].x1, l3.0 - ea));
     cv.poly(Rect::new(clk1, bar - l / 2, clk2 + l / 2, bar + l / 2));
 
     // c1: both drains right of the first stage, the column stepping out around CLK's pad, along l1 to a
-    // pad on MN5 and MP4, bridged to MP3
+    // pad right of MN6 and MP5's gate, clear of c2's column
     let c1_x = clk1 + ct;
     let jog = clk1 + licon / 2 + li_space + licon / 2;
-    cv.li("c1", Rect::new(c1_x - licon / 2, n_li.0, jog + licon / 2, n_li.1));
-    cv.li("c1", column(jog, n_li.0, l1.1));
+    cv.li("c1", Rect::new(c1_x - licon / 2, chain_li.0, jog + licon / 2, chain_li.1));
+    cv.li("c1", column(jog, chain_li.0, l1.1));
     cv.li("c1", column(c1_x, l1.0, p_li.0));
-    cv.li("c1", span(c1g - li_pad, jog, l1));
-    cv.poly_contact("c1", cut(c1g, l1), false, true);
-    cv.poly(Rect::new(mp3 - l / 2, gp["MP3"].y0 - l, c1g, gp["MP3"].y0));
+    let c1_pad = c1g + shared;
+    cv.li("c1", span(c1_pad - li_pad, jog, l1));
+    cv.poly_contact("c1", cut(c1_pad, l1), false, true);
+    cv.poly(Rect::new(c1g - l / 2, l1.0 - ea, c1_pad, l1.1 + ea));
 
-    // c2: drains up and down to l2, along l2 to a pad on MN7, bridged to MN8 and MP6
-    let c2_n = c1g - ct;
-    let c2_p = mp3 - ct;
-    cv.li("c2", column(c2_n, n_li.1, l2.1));
-    cv.li("c2", column(c2_p, l2.0, p_li.0));
-    cv.li("c2", span(mn7 - li_pad, c2_n, l2));
-    cv.poly_contact("c2", cut(mn7, l2), false, true);
-    cv.poly(Rect::new(gn["MN7"].x0, gn["MN7"].y1, gn["MN7"].x1, l2.0));
-    cv.poly(Rect::new(c2g - l / 2, l2.0 - ea, mn7 + l / 2, l2.1 + ea));
+    // c2: MN6 and MP5's drains in one column, along l2 to a pad right of MN8 and MP7's gate, where CKD's
+    // drain column is broken
+    let c2_x = c1g - ct;
+    let c2_pad = c2g + shared;
+    cv.li("c2", column(c2_x, chain_li.0, p_li.1));
+    cv.li("c2", span(c2_pad - li_pad, c2_x, l2));
+    cv.poly_contact("c2", cut(c2_pad, l2), false, true);
+    cv.poly(Rect::new(c2g - l / 2, l2.0 - ea, c2_pad, l2.1 + ea));
 
     // CKD: the n drain along l3 to the pad on MN16 and MP10, the p drain along l1 to a column beside the
     // pad, its l1 run diagonally clear of PB's drop at the cell side
-    let ckd_n = mn7 + ct;
-    let ckd_p = c2g + ct;
+    let ckd_d = c2g + ct;
     let ckd_x = ckd - ct + licon + clear(li_space, t4.0 - l1.1);
     let low_run = (l3.0 - licon, l3.0);
-    cv.li("CKD", column(ckd_n, n_li.1, low_run.1));
-    cv.li("CKD", span(ckd_x, ckd_n, low_run));
-    cv.li("CKD", column(ckd_p, l1.0, p_li.0));
-    cv.li("CKD", span(ckd_x, ckd_p, l1));
+    cv.li("CKD", column(ckd_d, n_li.1, low_run.1));
+    cv.li("CKD", span(ckd_x, ckd_d, low_run));
+    cv.li("CKD", column(ckd_d, l1.0, p_li.0));
+    cv.li("CKD", span(ckd_x, ckd_d, l1));
     cv.li("CKD", column(ckd_x, l3.0, l1.1));
     cv.poly_contact("CKD", cut(ckd, l3), false, false);
 
