@@ -1,6 +1,6 @@
 ob_plff_1 capture bench
 
-* D held this long after the rising edge (50% to 50%): P falls 707 ps after the edge at ss_100C_1v80 on
+* D held this long after the rising edge (50% to 50%): P falls 683 ps after the edge at ss_100C_1v80 on
 * the extracted cell, and the race cases fail there with 550 ps
 .param hold_ps = 750
 

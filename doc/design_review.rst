@@ -140,7 +140,7 @@ signoff/pending.
      - pending: characteriser and Liberty (brief:min-pulse-width). For ob_tspcff_1 the case holds:
        the clock-low sweep of doc/cells/ob_tspcff_1.md loses a capture at ss_100C_1v80 below a
        0.2 ns low phase (0.175 ns in the first drawing), which no setup or hold value shows. For
-       ob_plff_1, benches/ob_plff_1_clk_high.py finds 373 ps of CLK high at ss_100C_1v80 as the
+       ob_plff_1, benches/ob_plff_1_clk_high.py finds 410 ps of CLK high at ss_100C_1v80 as the
        least that still writes both values (doc/cells/ob_plff_1.md).
    * - S3
      - D held at the stored value keeps the first TSPC node driven and hides the weaker state in
