@@ -6,19 +6,18 @@ use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
 use crate::topo::{Device, Direction, Model, Topology, Use};
 
-/// device widths and lengths in nm; L is poly.1a but for the chain's tail
+/// device sizes in nm; L is poly.1a but for the held-on nfet of the chain's first stage
 struct Sizes {
     n: i64,
     p: i64,
+    n_chain: i64,
+    l_chain: i64,
     n_stack: i64,
     n_out: i64,
     p_out: i64,
-    n_tail: i64,
-    l_tail: i64,
 }
 
-const DRIVE_1: Sizes =
-    Sizes { n: 360, p: 420, n_stack: 550, n_out: 550, p_out: 840, n_tail: 420, l_tail: 3000 };
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_chain: 420, l_chain: 1000, n_stack: 550, n_out: 550, p_out: 840 };
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
@@ -28,15 +27,17 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
     supply_ports(&mut t);
     t.port("Q", Direction::Output, Use::Signal);
     t.devices = vec![
-        // delay chain: an inverter over a long tail, a nand-like stage with stacked pfets, one with stacked nfets
+        // delay chain: three inversions. The first pulls c1 down through two clocked nfets over MN4, which
+        // is held on, so that c1 falls only once CLK is well up and a slow CLK edge delays the window
+        // about as much as it delays the pulse gate.
         dev("MP1", P, "c1", "CLK", "VPWR", z.p),
-        dev("MN2", N, "c1", "CLK", "s3", z.n),
-        dev("MP3", P, "c2", "c1", "s1", z.p),
-        dev("MP4", P, "s1", "c1", "VPWR", z.p),
-        dev("MN5", N, "c2", "c1", "VGND", z.n),
-        dev("MP6", P, "CKD", "c2", "VPWR", z.p),
-        dev("MN7", N, "CKD", "c2", "s2", z.n),
-        dev("MN8", N, "s2", "c2", "VGND", z.n),
+        dev("MN2", N, "c1", "CLK", "s1", z.n_chain),
+        dev("MN3", N, "s1", "CLK", "s0", z.n_chain),
+        Device { l: z.l_chain, ..dev("MN4", N, "s0", "VPWR", "VGND", z.n_chain) },
+        dev("MP5", P, "c2", "c1", "VPWR", z.p),
+        dev("MN6", N, "c2", "c1", "VGND", z.n_chain),
+        dev("MP7", P, "CKD", "c2", "VPWR", z.p),
+        dev("MN8", N, "CKD", "c2", "VGND", z.n),
         // pulse gate
         dev("MP9", P, "PB", "CLK", "VPWR", z.p),
         dev("MP10", P, "PB", "CKD", "VPWR", z.p),
@@ -61,8 +62,6 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN28", N, "f2", "QI", "VGND", z.n),
         dev("MP29", P, "Q", "QI", "VPWR", z.p_out),
         dev("MN30", N, "Q", "QI", "VGND", z.n_out),
-        // always on, so that c1 falls late and slowly while a slow CLK edge rises
-        Device { l: z.l_tail, ..dev("MN31", N, "s3", "VPWR", "VGND", z.n_tail) },
     ];
     t
 }
@@ -78,7 +77,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 32);
+    let mut cv = Canvas::new(name, 28);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -106,7 +105,9 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let l1 = (pt - z.p - rule("licon.9+psd.5a") - licon, pt - z.p - rule("licon.9+psd.5a"));
     let l2 = (l1.0 - li_space - licon, l1.0 - li_space);
     let l3 = (l2.0 - li_space - licon, l2.0 - li_space);
-    let n_li = (nb(z.n) + (z.n - licon) / 2 - li_pad, nb(z.n) + (z.n + licon) / 2 + li_pad);
+    let contact_li = |w: i64| (nb(w) + (w - licon) / 2 - li_pad, nb(w) + (w + licon) / 2 + li_pad);
+    let n_li = contact_li(z.n);
+    let chain_li = contact_li(z.n_chain);
     let p_li = (pt - (z.p + licon) / 2 - li_pad, pt - (z.p - licon) / 2 + li_pad);
     let cut = |cx: i64, r: (i64, i64)| Rect::new(cx - licon / 2, r.0, cx - licon / 2 + licon, r.1);
     let column = |cx: i64, y0: i64, y1: i64| Rect::new(cx - licon / 2, y0, cx - licon / 2 + licon, y1);
@@ -135,20 +136,18 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     // MN16 keeps poly.7 of full-width diffusion from where MN8's narrower strip steps up to it
     let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
     let c2g = ckd + contacted + step_off;
-    let mn7 = c2g + shared;
-    let c1g = mn7 + apart;
-    let mp3 = c1g - shared;
-    // MN31's gate, at its left edge: its wider strip runs poly.7 past the gate on both sides, from poly.4
-    // clear of MN5's gate to poly.4 short of MN2's
-    let tail = c1g + l / 2 + rule("poly.4") + rule("poly.7");
-    let clk1 = tail + z.l_tail + rule("poly.7") + rule("poly.4") + l / 2;
-    // MP9 shares MP1's VPWR contact, in the p row over MN31
-    let mp9 = clk1 - contacted;
+    let c1g = c2g + apart;
+    // the first stage's pull-down runs on from MN6's VGND contact: MN4, then MN3 and MN2 over uncontacted
+    // nodes, so that MN4's long gate costs no contact
+    let mn4 = c1g + contacted - l / 2 + z.l_chain / 2;
+    let mn3 = mn4 + z.l_chain / 2 + shared - l / 2;
+    let clk1 = mn3 + shared;
     let clk2 = clk1 + apart;
-    // MN12's pad, on the row over x's drop, keeps poly.2 from the end of the CLK bar and from MN13's pad
-    // two rows higher
+    // the branch pads share one npc box, which reaches up to DB's pad over the p row and must stay
+    // licon.4 clear of MP9's VPWR contact. MN12's pad, on the row over x's drop, keeps poly.2 from
+    // MN13's two rows higher.
+    let mn12 = clk2 + free.max(ct + licon + rule("licon.4") + rule("licon.9"));
     let pad = licon / 2 + rule("licon.8");
-    let mn12 = clk2 + contacted.max(l / 2 + rule("poly.2") + pad);
     let mn13 = mn12 + 2 * pad + clear(rule("poly.2"), low_gap);
     let mn15 = mn13 + contacted;
     let mn14 = mn15 + free;
@@ -183,17 +182,17 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
 
     let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
     let (c, sc, sh) = (End::Contact, End::SharedContact, End::Shared);
-    let x0 = |col: i64, m: &Mos| col - l / 2 - m.first_gate();
+    let x0 = |col: i64, m: &Mos| col - m.l / 2 - m.first_gate();
+    let length = |dname: &str| topo.devices.iter().find(|d| d.name == dname).map_or(l, |d| d.l);
 
     // p row
     let mut gp = std::collections::HashMap::new();
     for (dname, col, w, left, right, nets, stretch) in [
         ("MP10", ckd, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
-        ("MP6", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
-        ("MP3", mp3, z.p, c, sh, ["c2", ""], (0, 0)),
-        ("MP4", c1g, z.p, sh, c, ["", "VPWR"], (0, 0)),
-        ("MP9", mp9, z.p, c, sc, ["PB", "VPWR"], (0, 0)),
-        ("MP1", clk1, z.p, sc, c, ["", "c1"], (0, 0)),
+        ("MP7", c2g, z.p, sc, c, ["", "CKD"], (step_off, 0)),
+        ("MP5", c1g, z.p, c, c, ["c2", "VPWR"], (0, 0)),
+        ("MP1", clk1, z.p, c, c, ["VPWR", "c1"], (0, 0)),
+        ("MP9", clk2, z.p, c, c, ["VPWR", "PB"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
         ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
@@ -214,10 +213,11 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let reach = rule("poly.7") - rule("poly.2") / 2;
     for (dname, col, w, left, right, nets, stretch) in [
         ("MN16", ckd, z.n_stack, c, sh, ["y", ""], (0, reach)),
-        ("MN8", c2g, z.n, c, sh, ["VGND", ""], (0, 0)),
-        ("MN7", mn7, z.n, sh, c, ["", "CKD"], (0, 0)),
-        ("MN5", c1g, z.n, c, sc, ["c2", "VGND"], (0, 0)),
-        ("MN2", clk1, z.n, sh, c, ["", "c1"], (0, 0)),
+        ("MN8", c2g, z.n, c, c, ["VGND", "CKD"], (0, 0)),
+        ("MN6", c1g, z.n_chain, c, sc, ["c2", "VGND"], (0, 0)),
+        ("MN4", mn4, z.n_chain, sc, sh, ["", ""], (0, 0)),
+        ("MN3", mn3, z.n_chain, sh, sh, ["", ""], (0, 0)),
+        ("MN2", clk1, z.n_chain, sh, c, ["", "c1"], (0, 0)),
         ("MN11", clk2, z.n_stack, c, sc, ["PB", "x"], (0, 0)),
         ("MN12", mn12, z.n_stack, sc, sh, ["", ""], (mn12 - clk2 - contacted, 0)),
         ("MN13", mn13, z.n_stack, sh, sc, ["", "y"], (mn13 - mn12 - shared, 0)),
@@ -232,23 +232,20 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN30", oc, z.n_out, c, c, ["VGND", "Q"], (0, 0)),
     ] {
         let mut m = mos(nk, w, left, right);
+        m.l = length(dname);
         m.extra = stretch;
         let g = cv.mos(dname, &m, x0(col, &m), nb(w), &nets)?[0];
         gn.insert(dname, g);
     }
-    let mut tail_n = mos(nk, z.n_tail, sh, sh);
-    tail_n.l = z.l_tail;
-    tail_n.extra = (reach, reach);
-    let g = cv.mos("MN31", &tail_n, tail - tail_n.first_gate(), nb(z.n_tail), &["", ""])?[0];
-    gn.insert("MN31", g);
 
     // gates joined across the channel
     let across = |n: Rect, p: Rect| Rect::new(n.x0, n.y1, n.x1, p.y0);
     for (n, p) in [
         ("MN2", "MP1"),
-        ("MN5", "MP4"),
-        ("MN8", "MP6"),
+        ("MN6", "MP5"),
+        ("MN8", "MP7"),
         ("MN16", "MP10"),
+        ("MN11", "MP9"),
         ("MN20", "MP19"),
         ("MN18", "MP17"),
         ("MN28", "MP25"),
@@ -258,11 +255,12 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.poly(across(gn[n], gp[p]));
     }
 
-    // MN31's gate: a poly strip up the gap over it to a pad under the VPWR rail
-    let tail_x = tail + z.l_tail / 2;
+    // MN4's gate up to a VPWR pad over the bare stretch of the p row between MP5 and MP1, from the gate's
+    // right end, so that the pad's npc keeps npc.2 from c1's and is not bridged over MP5's contact
     let tie = (p_li.0 + li_pad, p_li.0 + li_pad + licon);
-    cv.poly(Rect::new(tail_x - l / 2, gn["MN31"].y1, tail_x + l / 2, tie.0));
-    cv.poly_contact("VPWR", cut(tail_x, tie), false, false);
+    let tie_x = gn["MN4"].x1 - l / 2;
+    cv.poly(Rect::new(tie_x - l / 2, gn["MN4"].y1, tie_x + l / 2, tie.0));
+    cv.poly_contact("VPWR", cut(tie_x, tie), false, false);
 
     // supply contacts to the rails
     let supply: Vec<(String, Rect)> = cv
@@ -277,45 +275,44 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.li(&net, r);
     }
 
-    // CLK: pad at l3 on the first stage, and a poly bar on the same row to MN11; MP9's gate joins MP1's
-    // under their shared contact
+    // CLK: pad at l3 on the first stage, widened left over MN3's gate, and a poly bar on the same row to
+    // MN11 and MP9
     let bar = (l3.0 + l3.1) / 2;
     cv.poly_contact("CLK", cut(clk1, l3), false, false);
+    cv.poly(Rect::new(mn3 - l / 2, l3.0 - ea, clk1, l3.1 + ea));
+    cv.poly(Rect::new(gn["MN3"].x0, gn["MN3"].y1, gn["MN3"].x1, l3.0 - ea));
     cv.poly(Rect::new(clk1, bar - l / 2, clk2 + l / 2, bar + l / 2));
-    cv.poly(Rect::new(gn["MN11"].x0, gn["MN11"].y1, gn["MN11"].x1, bar + l / 2));
-    cv.poly(Rect::new(gp["MP9"].x0, gp["MP9"].y0 - l, gp["MP1"].x1, gp["MP9"].y0));
 
     // c1: both drains right of the first stage, the column stepping out around CLK's pad, along l1 to a
-    // pad on MN5 and MP4, bridged to MP3
+    // pad right of MN6 and MP5's gate, clear of c2's column
     let c1_x = clk1 + ct;
     let jog = clk1 + licon / 2 + li_space + licon / 2;
-    cv.li("c1", Rect::new(c1_x - licon / 2, n_li.0, jog + licon / 2, n_li.1));
-    cv.li("c1", column(jog, n_li.0, l1.1));
+    cv.li("c1", Rect::new(c1_x - licon / 2, chain_li.0, jog + licon / 2, chain_li.1));
+    cv.li("c1", column(jog, chain_li.0, l1.1));
     cv.li("c1", column(c1_x, l1.0, p_li.0));
-    cv.li("c1", span(c1g - li_pad, jog, l1));
-    cv.poly_contact("c1", cut(c1g, l1), false, true);
-    cv.poly(Rect::new(mp3 - l / 2, gp["MP3"].y0 - l, c1g, gp["MP3"].y0));
+    let c1_pad = c1g + shared;
+    cv.li("c1", span(c1_pad - li_pad, jog, l1));
+    cv.poly_contact("c1", cut(c1_pad, l1), false, true);
+    cv.poly(Rect::new(c1g - l / 2, l1.0 - ea, c1_pad, l1.1 + ea));
 
-    // c2: drains up and down to l2, along l2 to a pad on MN7, bridged to MN8 and MP6
-    let c2_n = c1g - ct;
-    let c2_p = mp3 - ct;
-    cv.li("c2", column(c2_n, n_li.1, l2.1));
-    cv.li("c2", column(c2_p, l2.0, p_li.0));
-    cv.li("c2", span(mn7 - li_pad, c2_n, l2));
-    cv.poly_contact("c2", cut(mn7, l2), false, true);
-    cv.poly(Rect::new(gn["MN7"].x0, gn["MN7"].y1, gn["MN7"].x1, l2.0));
-    cv.poly(Rect::new(c2g - l / 2, l2.0 - ea, mn7 + l / 2, l2.1 + ea));
+    // c2: MN6 and MP5's drains in one column, along l2 to a pad right of MN8 and MP7's gate, where CKD's
+    // drain column is broken
+    let c2_x = c1g - ct;
+    let c2_pad = c2g + shared;
+    cv.li("c2", column(c2_x, chain_li.0, p_li.1));
+    cv.li("c2", span(c2_pad - li_pad, c2_x, l2));
+    cv.poly_contact("c2", cut(c2_pad, l2), false, true);
+    cv.poly(Rect::new(c2g - l / 2, l2.0 - ea, c2_pad, l2.1 + ea));
 
     // CKD: the n drain along l3 to the pad on MN16 and MP10, the p drain along l1 to a column beside the
     // pad, its l1 run diagonally clear of PB's drop at the cell side
-    let ckd_n = mn7 + ct;
-    let ckd_p = c2g + ct;
+    let ckd_d = c2g + ct;
     let ckd_x = ckd - ct + licon + clear(li_space, t4.0 - l1.1);
     let low_run = (l3.0 - licon, l3.0);
-    cv.li("CKD", column(ckd_n, n_li.1, low_run.1));
-    cv.li("CKD", span(ckd_x, ckd_n, low_run));
-    cv.li("CKD", column(ckd_p, l1.0, p_li.0));
-    cv.li("CKD", span(ckd_x, ckd_p, l1));
+    cv.li("CKD", column(ckd_d, n_li.1, low_run.1));
+    cv.li("CKD", span(ckd_x, ckd_d, low_run));
+    cv.li("CKD", column(ckd_d, l1.0, p_li.0));
+    cv.li("CKD", span(ckd_x, ckd_d, l1));
     cv.li("CKD", column(ckd_x, l3.0, l1.1));
     cv.poly_contact("CKD", cut(ckd, l3), false, false);
 
@@ -333,22 +330,22 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.mcon("y", cut(y_b, bm));
     cv.met1("y", strap(cut(y_n, bm), cut(y_b, bm)));
 
-    // PB: met1 at t4 crosses the chain from MP10's drain past MP9's to MN11's, clear of CLK's pin, and met1
-    // at t2 runs on from MN11's drain to the latch. MN11's column stops at t1 to keep its run beside c1's
-    // step short. MP9's drain meets t4 with an mcon raised a li space over c1's run on l1.
+    // PB: met1 at t4 crosses the chain from MP10's drain to MP9's, clear of CLK's pin, and met1 at t2
+    // runs on from MN11's drain to the latch. MN11's column stops at t1 to keep its run beside c1's step
+    // short.
     let p_top = (p_li.1 - licon, p_li.1);
     let pb_l = ckd - ct;
     let pb_n = clk2 - ct;
+    let pb_p = clk2 + ct;
     cv.li("PB", column(pb_l, t4.0, p_li.1));
     cv.mcon("PB", cut(pb_l, t4));
-    cv.met1("PB", strap(cut(pb_l, t4), cut(pb_n, t4)));
-    let pb_p = mp9 - ct;
-    let raised = (l1.1 + li_space, l1.1 + li_space + licon);
-    cv.li("PB", column(pb_p, raised.0, p_li.1));
-    cv.mcon("PB", cut(pb_p, raised));
+    cv.li("PB", column(pb_p, t2.0, p_li.1));
+    cv.mcon("PB", cut(pb_p, t4));
+    cv.met1("PB", strap(cut(pb_l, t4), cut(pb_p, t4)));
+    cv.mcon("PB", cut(pb_p, t2));
     cv.li("PB", column(pb_n, n_li.0, t1.1));
     cv.mcon("PB", cut(pb_n, t1));
-    cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t4.1));
+    cv.met1("PB", Rect::new(pb_n - rule("m1.1") / 2, t1.0, pb_n + rule("m1.1") / 2, t2.1));
 
     // x: both ends of the branch strip up to met1 at t1
     let x_n = clk2 + ct;
