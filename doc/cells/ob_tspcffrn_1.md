@@ -136,7 +136,9 @@ run logs under build/signoff/obrine-gds/spec/:
 The .mag view's run gave 0 for both rows at all three corners. CLK to Q rising is 20 ps longer than
 ob_tspcff_1's at tt (141.0 ps), because MN17 adds a third device to stage 3's pull-down.
 
-Recovery and removal times of RESET_B are not characterised yet (brief:characteriser).
+Recovery and removal of RESET_B, its least low pulse and RESET_B to Q are characterised into both
+Liberty libraries (doc/characterisation.md). At tt with 0.5 ns CLK and RESET_B slews, recovery is 522.8 ps and
+removal -21.5 ps (lib/ at commit 48fb34e).
 
 ## Energy
 
