@@ -160,3 +160,37 @@ machine runs two cell-corners at a time, so the stage would take about 3979 / 2 
 pcells beside it adds about half its 541 s. With the other stages (281 s) the whole script comes to about
 42 minutes, inside the specification's 60. On 8 cores the longest cell-corner sets the stage, about 15
 minutes here.
+
+## Commit 10d3d17
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome23 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared, on an otherwise idle machine. ob_plff_1 is the 28-site cell of 3d065e4.
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 5 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 20 | 0 |
+| pcells | `signoff run signoff/pcells.toml`, beside the characterisation | 278 | 0 |
+| characterise | `make liberty` and `make verilog` into build/lib and build/verilog, every cell | 559 | 0 |
+| tests | `make extract`, `cargo test`, pytest (163 passed, 2 listed misses) | 124 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault | 35 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 22 | 0 |
+| total | wall clock, pcells inside characterise | 765 | 0 |
+
+| cell | corner | transients | time (s) |
+|---|---|---|---|
+| ob_tspcff_1 | tt_025C_1v80 | 642 | 186 |
+| ob_tspcff_1 | ss_100C_1v80 | 642 | 249 |
+| ob_tspcffrn_1 | tt_025C_1v80 | 1095 | 395 |
+| ob_tspcffrn_1 | ss_100C_1v80 | 1095 | 557 |
+| ob_plff_1 | tt_025C_1v80 | 642 | 349 |
+| ob_plff_1 | ss_100C_1v80 | 642 | 521 |
+
+The GDS run ended SIGNOFF OPEN with routed alone open (block/lfsrctr is not built). lock, drc, abutment,
+lvs, pex, lef, original, spec (six rows), rebuilt (lef/, cdl/, lib/ and verilog/), liberty (41 items),
+logic (16 items), arcs (118 items), goals and faults passed for all three cells. The .mag run passed its
+drawn checks and the six spec rows.
+
+The characterisation took 2257 s of one core, 4758 transients. On 8 cores the longest cell-corner, 557 s,
+sets the stage. A 2-core machine runs two cell-corners at a time: about 2257 / 2 s, 19 minutes, plus
+half of pcells' 278 s beside it and 206 s for the other stages, about 25 minutes for the whole script,
+inside both the 30 minute budget for 8 cores and the specification's 60 minutes.
