@@ -191,6 +191,6 @@ logic (16 items), arcs (118 items), goals and faults passed for all three cells.
 drawn checks and the six spec rows.
 
 The characterisation took 2257 s of one core, 4758 transients. On 8 cores the longest cell-corner, 557 s,
-sets the stage. A 2-core machine runs two cell-corners at a time: about 2257 / 2 s, 19 minutes, plus
-half of pcells' 278 s beside it and 206 s for the other stages, about 25 minutes for the whole script,
-inside both the 30 minute budget for 8 cores and the specification's 60 minutes.
+sets the stage, and the script took 765 s, 13 minutes, inside the 30 minute budget. A 2-core machine
+runs two cell-corners at a time: about 2257 / 2 s, 19 minutes, plus half of pcells' 278 s beside it and
+206 s for the other stages, about 25 minutes for the whole script, inside the specification's 60.
