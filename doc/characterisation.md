@@ -65,8 +65,10 @@ flop, so its hold covers the whole internal pulse.
 
 Leakage of a cell with dynamic nodes is taken from a transient hold of each state, never from a DC
 operating point, because a DC point can settle in a state that the cell never reaches within its
-retention time. The figures are a few tens of pW and include the simulator's gmin (1e-12 S a junction)
-currents.
+retention time. The cells' mean leakage is 21 to 113 pW (ob_tspcff_1 at tt to ob_plff_1 at ss), and at
+these levels the simulator's gmin of 1e-12 S a junction adds a share of the same order: a scratch run
+of ob_tspcff_1 at tt with gmin and abstol at 1e-15 read 1 to 13 pW a state, against 18 to 26 pW here.
+The hold is 20 us because a 1 us hold left floating-node currents that read some states below zero.
 
 ## Verilog models
 
