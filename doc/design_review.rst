@@ -84,7 +84,7 @@ signoff/pending.
        does not cross VDD/2 again before the next active edge. A removal point passes when Q stays at
        the reset value until the next edge.
      - benches/ob_plff_1_capture.sp judges every capture of ob_plff_1 this way and moves D at the stated
-       hold time of 1200 ps; its hold cases fail at ss_100C_1v80 with 900 ps (doc/cells/ob_plff_1.md).
+       hold time of 750 ps; its hold cases fail at ss_100C_1v80 with 550 ps (doc/cells/ob_plff_1.md).
        The characteriser judges every constraint point by this criterion and every removal point by Q
        holding the reset value (python/obrine/char/judge.py, tests/test_char_judge.py).
    * - R9
