@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Pulse width at the latch enable of ob_plff_1 against the least ideal pulse that writes a copy of its latch."""
+"""Pulse width at P, the latch enable of ob_plff_1, against the least P that writes a copy of its latch when
+the copy's own enable driver turns an ideal PB pulse with PB's edges into P."""
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -15,19 +17,30 @@ PORTS = ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q")
 ENABLE, ENABLE_BAR = "p", "pb"
 
 STEPS = 10
-BRACKET_PS = (0.0, 400.0)
+BRACKET_PS = (0.0, 800.0)
 
 # in-cell run: CLK rises at 1.05, 3.05 and 5.05 ns (50%), D moves mid low phase before the last, and the
-# run ends short of the next edge
+# run ends short of the next edge; the measures start with the last edge's ramp
 RAMP = 100e-12
 EDGE = 5.05e-9
+FIRE = EDGE - RAMP / 2
 D_SET = 4.5e-9
 CELL_END = 7e-9
 
-# latch run: a long pulse writes the other value, D moves, then the pulse under test
+# quantity: label, figure, then trigger and target as (net, fraction of VDD, crossing)
+CELL_MEASURES = {
+    "width": ("P's width", "pulse_width_{}_ps", (ENABLE, 0.5, "rise"), (ENABLE, 0.5, "fall")),
+    "rise": ("P's rise", "p_rise_10_50_{}_ps", (ENABLE, 0.1, "rise"), (ENABLE, 0.5, "rise")),
+    "fall": ("P's fall", "p_fall_10_50_{}_ps", (ENABLE, 0.5, "fall"), (ENABLE, 0.1, "fall")),
+    "pb_width": ("PB's width", "pb_width_{}_ps", (ENABLE_BAR, 0.5, "fall"), (ENABLE_BAR, 0.5, "rise")),
+    "pb_fall": ("PB's fall", "pb_fall_20_80_{}_ps", (ENABLE_BAR, 0.8, "fall"), (ENABLE_BAR, 0.2, "fall")),
+    "pb_rise": ("PB's rise", "pb_rise_20_80_{}_ps", (ENABLE_BAR, 0.2, "rise"), (ENABLE_BAR, 0.8, "rise")),
+}
+
+# latch run: a long PB pulse writes the other value, D moves, then the pulse under test
 PRESET = (0.2e-9, 1e-9)
-D_MOVE = 1.6e-9
-WRITE_START = 2e-9
+GAP = 0.4e-9
+D_RAMP = 50e-12
 SETTLE = 2e-9
 
 
@@ -85,43 +98,40 @@ def read_netlist(path):
 
 
 def latch_copy(cell, ports, elements):
-    """(name, subcircuit text, removed devices) of the latch with P and PB as ports and their drivers removed"""
+    """(name, subcircuit text, removed devices) of the cell without PB's drivers, with PB as a port"""
     nets = {}
     for kind, words, _ in elements:
         for net in words[1:5] if kind == "device" else words[1:3]:
             nets.setdefault(net.lower(), net)
-    enables = []
     for net in (ENABLE, ENABLE_BAR):
         if net not in nets:
             raise BenchError(f"{cell} has no net {net.upper()}")
-        enables.append(nets[net])
 
     kept, removed = [], []
     for kind, words, line in elements:
-        if kind == "device" and {words[1].lower(), words[3].lower()} & {ENABLE, ENABLE_BAR}:
+        if kind == "device" and ENABLE_BAR in (words[1].lower(), words[3].lower()):
             removed.append(words[0])
         else:
             kept.append(line)
     gates = {words[2].lower() for kind, words, _ in elements if kind == "device" and words[0] not in removed}
-    for net in (ENABLE, ENABLE_BAR):
-        if net not in gates:
-            raise BenchError(f"no gate of {cell} is left on {net.upper()}")
+    if ENABLE_BAR not in gates:
+        raise BenchError(f"no gate of {cell} is left on {ENABLE_BAR.upper()}")
 
     name = f"{cell}_latch"
-    text = "\n".join([f".subckt {name} {' '.join(ports + enables)}", *kept, f".ends {name}", ""])
+    text = "\n".join([f".subckt {name} {' '.join([*ports, nets[ENABLE_BAR]])}", *kept, f".ends {name}", ""])
     return name, text, removed
 
 
-def ideal_pulse(start, width, rise, fall):
-    """(time, fraction) points of a pulse width apart at 50%, with 0 to 100% edges rise and fall;
+def ideal_pulse(start, width, lead, trail):
+    """(time, fraction) points of a pulse width apart at 50%, with 0 to 100% edges lead and trail;
     a clipped triangle when narrow"""
     if width < 0:
         raise BenchError(f"a negative pulse width {width:.4g}")
-    end = start + width + (rise + fall) / 2
-    if width >= (rise + fall) / 2:
-        return [(start, 0.0), (start + rise, 1.0), (end - fall, 1.0), (end, 0.0)]
-    top = (start * fall + end * rise) / (rise + fall)
-    return [(start, 0.0), (top, (end - start) / (rise + fall)), (end, 0.0)]
+    end = start + width + (lead + trail) / 2
+    if width >= (lead + trail) / 2:
+        return [(start, 0.0), (start + lead, 1.0), (end - trail, 1.0), (end, 0.0)]
+    top = (start * trail + end * lead) / (lead + trail)
+    return [(start, 0.0), (top, (end - start) / (lead + trail)), (end, 0.0)]
 
 
 def supplies(vdd):
@@ -129,22 +139,35 @@ def supplies(vdd):
 
 
 def measured(output, name):
-    """value, trig and targ of a measure line"""
+    """value, targ and trig of a measure line, the last two None for a find; None when ngspice printed none"""
     m = re.search(rf"^{name}\s*=\s*(\S+)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?", output, re.M)
     if not m:
-        raise BenchError(f"ngspice printed no {name}")
+        return None
     try:
-        return tuple(float(v) if v is not None else None for v in m.groups())
+        found = tuple(float(v) if v is not None else None for v in m.groups())
     except ValueError:
         raise BenchError(f"unparsed {name}: {m.group(0)}")
+    if not math.isfinite(found[0]):
+        raise BenchError(f"unparsed {name}: {m.group(0)}")
+    return found
+
+
+def interval(output, name):
+    """value, targ and trig of a trig-targ measure; None when ngspice printed none"""
+    found = measured(output, name)
+    if found is not None and None in found:
+        raise BenchError(f"{name} has no targ and trig: {found[0]:.4g}")
+    return found
 
 
 def cell_deck(header, netlist, cell, value, vdd):
     """the latch starts at the other value, which D holds over two edges that bring the delay chain to
     its clocked state; D then moves, and the pulse fires at the third edge"""
-    low, mid = 0.1 * vdd, 0.5 * vdd
     before, after = (0, vdd) if value else (vdd, 0)
-    td = f"td={EDGE:.4e}"
+    measures = []
+    for quantity, (_, _, *ends) in CELL_MEASURES.items():
+        trig, targ = (f"v(xdut.{net}) val={x * vdd:.4g} td={FIRE:.4e} {crossing}=1" for net, x, crossing in ends)
+        measures.append(f"meas tran {quantity} trig {trig} targ {targ}")
     return "\n".join([
         f"{cell} pulse at P writing {value}",
         f".include {Path(header).resolve()}",
@@ -158,9 +181,7 @@ def cell_deck(header, netlist, cell, value, vdd):
         ".control",
         "set num_threads=1",
         f"tran 1p {CELL_END:.4e} 0 5p",
-        f"meas tran width trig v(xdut.p) val={mid} {td} rise=1 targ v(xdut.p) val={mid} {td} fall=1",
-        f"meas tran rise trig v(xdut.p) val={low} {td} rise=1 targ v(xdut.p) val={mid} {td} rise=1",
-        f"meas tran fall trig v(xdut.p) val={mid} {td} fall=1 targ v(xdut.p) val={low} {td} fall=1",
+        *measures,
         "quit",
         ".endc",
         ".end",
@@ -169,51 +190,56 @@ def cell_deck(header, netlist, cell, value, vdd):
 
 
 def cell_pulse(header, netlist, cell, value, vdd, folder):
-    """{width, rise, fall} of P in s, as far as ngspice could measure them"""
+    """{quantity: s} of CELL_MEASURES, as far as ngspice could measure them"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # a pulse too low or too short for a threshold leaves that measure undecided, not the run void
-    allowed = ("measure  width", "measure  rise", "measure  fall")
+    allowed = tuple(f"measure  {quantity} " for quantity in CELL_MEASURES)
     output = flop_deck.simulate(folder, cell_deck(header, netlist, cell, value, vdd), allowed)
-    found = {}
-    for quantity in ("width", "rise", "fall"):
-        try:
-            found[quantity], end, start = measured(output, quantity)
-        except BenchError:
+    pulse = {}
+    for quantity, (label, *_) in CELL_MEASURES.items():
+        found = interval(output, quantity)
+        if found is None:
             continue
-        if not (EDGE < start < end < CELL_END and found[quantity] > 0):
-            raise BenchError(f"P's {quantity} writing {value} runs from {start:.4g} to {end:.4g} s, not after the edge")
-    return found
+        seconds, end, start = found
+        if not (FIRE < start < end < CELL_END and seconds > 0):
+            raise BenchError(f"{label} writing {value} runs from {start:.4g} to {end:.4g} s, not after the edge")
+        pulse[quantity] = seconds
+    return pulse
 
 
-def write_deck(header, latch, name, value, width, rise, fall, vdd):
-    """rise and fall are P's 10-50% times; the ideal edges run 0 to 100% over time / 0.4"""
-    edges = (rise / 0.4, fall / 0.4)
-    points = [(0.0, 0.0)] + ideal_pulse(PRESET[0], PRESET[1], *edges) + ideal_pulse(WRITE_START, width, *edges)
+def write_deck(header, latch, name, value, width, fall, rise, vdd):
+    """(deck, start of the pulse under test, end of the run); PB pulses low for width at 50% on straight
+    ramps whose 20-80% times are fall and rise"""
+    edges = (fall / 0.6, rise / 0.6)
+    preset = ideal_pulse(PRESET[0], PRESET[1], *edges)
+    d_move = preset[-1][0] + GAP
+    start = d_move + D_RAMP + GAP
+    points = [(0.0, 0.0)] + preset + ideal_pulse(start, width, *edges)
     end = points[-1][0] + SETTLE
-    enable = " ".join(f"{t:.6e} {vdd * x:.6g}" for t, x in points)
     enable_bar = " ".join(f"{t:.6e} {vdd * (1 - x):.6g}" for t, x in points)
     before, after = (0, vdd) if value else (vdd, 0)
+    p_at = f"v(xlatch.{ENABLE}) val={0.5 * vdd} td={start:.6e}"
     return "\n".join([
-        f"{name} write {value} with a {width * 1e12:.3f} ps pulse",
+        f"{name} write {value} with a {width * 1e12:.3f} ps pulse on PB",
         f".include {Path(header).resolve()}",
         f".include {Path(latch).resolve()}",
         supplies(vdd),
         "vclk CLK 0 0",
-        f"vd D 0 PWL(0 {before} {D_MOVE:.4e} {before} {D_MOVE + 50e-12:.4e} {after})",
-        f"venable P 0 PWL({enable})",
+        f"vd D 0 PWL(0 {before} {d_move:.6e} {before} {d_move + D_RAMP:.6e} {after})",
         f"venable_bar PB 0 PWL({enable_bar})",
-        f"xlatch CLK D VGND VNB VPB VPWR Q P PB {name}",
+        f"xlatch CLK D VGND VNB VPB VPWR Q PB {name}",
         "cload Q 0 5f",
         ".control",
         "set num_threads=1",
         f"tran 1p {end:.6e} 0 5p",
         f"meas tran q_end find v(Q) at={end - 1e-12:.6e}",
+        f"meas tran p_width trig {p_at} rise=1 targ {p_at} fall=1",
         "quit",
         ".endc",
         ".end",
         "",
-    ])
+    ]), start, end
 
 
 class Latch:
@@ -227,18 +253,35 @@ class Latch:
         self.path = self.folder / f"{self.name}.spice"
         self.path.write_text(text)
 
-    def writes(self, value, width, rise, fall, run):
-        """Q ends at value after a pulse of width s; run names the run's folder"""
+    def writes(self, value, width, fall, rise, run):
+        """(Q ends at value, P's width at 50% in s or None) after a PB pulse of width s; run names the run's folder"""
         folder = self.folder / run
         folder.mkdir(exist_ok=True)
-        deck = write_deck(self.header, self.path, self.name, value, width, rise, fall, self.vdd)
-        q = measured(flop_deck.simulate(folder, deck), "q_end")[0]
-        return q > self.vdd / 2 if value else q < self.vdd / 2
+        deck, start, end = write_deck(self.header, self.path, self.name, value, width, fall, rise, self.vdd)
+        output = flop_deck.simulate(folder, deck, ("measure  p_width ",))
+        q = measured(output, "q_end")
+        if q is None:
+            raise BenchError(f"ngspice printed no q_end in {folder}")
+        p = interval(output, "p_width")
+        if p is not None and not (start < p[2] < p[1] < end and p[0] > 0):
+            raise BenchError(f"P's width writing {value} runs from {p[2]:.4g} to {p[1]:.4g} s, not after the pulse")
+        passed = q[0] > self.vdd / 2 if value else q[0] < self.vdd / 2
+        return passed, p[0] if p else None
 
-    def min_write_pulse(self, value, rise, fall):
-        """least width in s that writes value, to within the bracket over 2**STEPS"""
+    def min_write_pulse(self, value, fall, rise):
+        """(least PB width that writes value, to within the bracket over 2**STEPS, and P's width there) in s"""
+        runs = {}
+
+        def passes(width):
+            runs[width] = self.writes(value, width, fall, rise, f"write{value}")
+            return runs[width][0]
+
         lo, hi = (w * 1e-12 for w in BRACKET_PS)
-        return bisect(lambda w: self.writes(value, w, rise, fall, f"write{value}"), lo, hi, STEPS)
+        least = bisect(passes, lo, hi, STEPS)
+        p_width = runs[least][1]
+        if p_width is None:
+            raise BenchError(f"P does not cross 50% at {least * 1e12:.2f} ps on PB, the least that writes {value}")
+        return least, p_width
 
 
 def summary(widths_ps, writes_ps):
@@ -266,24 +309,24 @@ def run(header, netlist, vdd, folder, report=lambda name, value: None):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {v: pool.submit(cell_pulse, header, netlist, latch.cell, v, vdd, folder / f"cell{v}") for v in (1, 0)}
-        found = {v: job.result() for v, job in jobs.items()}
-    for value, pulse in found.items():
+        pulses = {v: job.result() for v, job in jobs.items()}
+    for value, pulse in pulses.items():
         for quantity, seconds in pulse.items():
-            decided(f"pulse_width_{value}_ps" if quantity == "width" else f"p_{quantity}_10_50_{value}_ps", seconds * 1e12)
-    if all("width" in pulse for pulse in found.values()):
-        decided("pulse_width_ps", min(pulse["width"] for pulse in found.values()) * 1e12)
-    missing = [f"P's {q} writing {v}" for v, pulse in found.items()
-               for q in ("width", "rise", "fall") if q not in pulse]
+            decided(CELL_MEASURES[quantity][1].format(value), seconds * 1e12)
+    if all("width" in pulse for pulse in pulses.values()):
+        decided("pulse_width_ps", min(pulse["width"] for pulse in pulses.values()) * 1e12)
+    missing = [f"{label} writing {v}" for v, pulse in pulses.items()
+               for quantity, (label, *_) in CELL_MEASURES.items() if quantity not in pulse]
     if missing:
         raise BenchError(f"undecided: {', '.join(missing)}")
-    pulses = {v: (p["width"], p["rise"], p["fall"]) for v, p in found.items()}
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {v: pool.submit(latch.min_write_pulse, v, rise, fall) for v, (_, rise, fall) in pulses.items()}
+        jobs = {v: pool.submit(latch.min_write_pulse, v, p["pb_fall"], p["pb_rise"]) for v, p in pulses.items()}
         writes = {v: job.result() for v, job in jobs.items()}
-    for value, width in writes.items():
-        decided(f"min_write_pulse_{value}_ps", width * 1e12)
-    overall = summary({v: p[0] * 1e12 for v, p in pulses.items()}, {v: w * 1e12 for v, w in writes.items()})
+    for value, (pb_width, p_width) in writes.items():
+        decided(f"min_write_pb_{value}_ps", pb_width * 1e12)
+        decided(f"min_write_pulse_{value}_ps", p_width * 1e12)
+    overall = summary({v: p["width"] * 1e12 for v, p in pulses.items()}, {v: w[1] * 1e12 for v, w in writes.items()})
     decided("min_write_pulse_ps", overall["min_write_pulse_ps"])
     decided("pulse_margin", overall["pulse_margin"])
     return figures, pulses, latch
