@@ -408,7 +408,7 @@ mod tests {
     #[test]
     fn plff_counts() {
         let c = build("ob_plff_1").unwrap();
-        assert_eq!(c.topology.devices.len(), 30);
+        assert_eq!(c.topology.devices.len(), 35);
         assert_eq!(c.topology.gates_on("CLK").len(), 5);
         let storage: Vec<&str> = c.info.storage.iter().map(|s| s.net.as_str()).collect();
         assert_eq!(storage, ["M", "QI"]);

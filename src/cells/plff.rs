@@ -4,20 +4,22 @@ use super::{dev, dff_info, supply_ports, BuildError, Canvas, Cell};
 use crate::geom::Rect;
 use crate::pcell::mos::{End, Kind, Mos};
 use crate::tech::{row, rule, Layer};
-use crate::topo::{Device, Direction, Model, Topology, Use};
+use crate::topo::{Direction, Model, Topology, Use};
 
-/// device sizes in nm; L is poly.1a but for the held-on nfet of the chain's first stage
+/// device sizes in nm, every one at L = poly.1a
 struct Sizes {
     n: i64,
     p: i64,
     n_chain: i64,
-    l_chain: i64,
     n_stack: i64,
     n_out: i64,
     p_out: i64,
 }
 
-const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_chain: 420, l_chain: 1000, n_stack: 550, n_out: 550, p_out: 840 };
+const DRIVE_1: Sizes = Sizes { n: 360, p: 420, n_chain: 420, n_stack: 550, n_out: 550, p_out: 840 };
+
+/// the held-on nfets under the first chain stage, from its VGND end
+const HELD: [(&str, &str, &str); 4] = [("MN4A", "h1", "VGND"), ("MN4B", "h2", "h1"), ("MN4C", "h3", "h2"), ("MN4D", "s0", "h3")];
 
 fn topology(cell: &str, z: &Sizes) -> Topology {
     use Model::{Nfet01v8 as N, PfetHvt01v8 as P};
@@ -26,14 +28,16 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
     t.port("D", Direction::Input, Use::Signal);
     supply_ports(&mut t);
     t.port("Q", Direction::Output, Use::Signal);
+    // delay chain: three inversions. The first pulls c1 down through two clocked nfets over four held-on
+    // nfets, so that c1 falls only once CLK is well up and a slow CLK edge delays the window about as much
+    // as it delays the pulse gate.
     t.devices = vec![
-        // delay chain: three inversions. The first pulls c1 down through two clocked nfets over MN4, which
-        // is held on, so that c1 falls only once CLK is well up and a slow CLK edge delays the window
-        // about as much as it delays the pulse gate.
         dev("MP1", P, "c1", "CLK", "VPWR", z.p),
         dev("MN2", N, "c1", "CLK", "s1", z.n_chain),
         dev("MN3", N, "s1", "CLK", "s0", z.n_chain),
-        Device { l: z.l_chain, ..dev("MN4", N, "s0", "VPWR", "VGND", z.n_chain) },
+    ];
+    t.devices.extend(HELD.iter().map(|(name, d, s)| dev(name, N, d, "VPWR", s, z.n_chain)));
+    t.devices.extend([
         dev("MP5", P, "c2", "c1", "VPWR", z.p),
         dev("MN6", N, "c2", "c1", "VGND", z.n_chain),
         dev("MP7", P, "CKD", "c2", "VPWR", z.p),
@@ -49,20 +53,23 @@ fn topology(cell: &str, z: &Sizes) -> Topology {
         dev("MN16", N, "y", "CKD", "VGND", z.n_stack),
         dev("MP17", P, "P", "PB", "VPWR", z.p_out),
         dev("MN18", N, "P", "PB", "VGND", z.n_out),
+        // the latch's own complement of P, so that the feedback closes only after P has fallen
+        dev("MP31", P, "PN", "P", "VPWR", z.p),
+        dev("MN32", N, "PN", "P", "VGND", z.n),
         // latch
         dev("MP19", P, "DB", "D", "VPWR", z.p),
         dev("MN20", N, "DB", "D", "VGND", z.n),
         dev("MN21", N, "M", "P", "D", z.n),
-        dev("MP22", P, "M", "PB", "D", z.p),
+        dev("MP22", P, "M", "PN", "D", z.p),
         dev("MP23", P, "QI", "M", "VPWR", z.p),
         dev("MN24", N, "QI", "M", "VGND", z.n),
         dev("MP25", P, "f1", "QI", "VPWR", z.p),
         dev("MP26", P, "M", "P", "f1", z.p),
-        dev("MN27", N, "M", "PB", "f2", z.n),
+        dev("MN27", N, "M", "PN", "f2", z.n),
         dev("MN28", N, "f2", "QI", "VGND", z.n),
         dev("MP29", P, "Q", "QI", "VPWR", z.p_out),
         dev("MN30", N, "Q", "QI", "VGND", z.n_out),
-    ];
+    ]);
     t
 }
 
@@ -77,7 +84,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let name = "ob_plff_1";
     let z = &DRIVE_1;
     let topo = topology(name, z);
-    let mut cv = Canvas::new(name, 28);
+    let mut cv = Canvas::new(name, 31);
 
     let l = rule("poly.1a");
     let licon = rule("licon.1");
@@ -137,10 +144,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let step_off = rule("poly.7") - rule("licon.11") - licon / 2;
     let c2g = ckd + contacted + step_off;
     let c1g = c2g + apart;
-    // the first stage's pull-down runs on from MN6's VGND contact: MN4, then MN3 and MN2 over uncontacted
-    // nodes, so that MN4's long gate costs no contact
-    let mn4 = c1g + contacted - l / 2 + z.l_chain / 2;
-    let mn3 = mn4 + z.l_chain / 2 + shared - l / 2;
+    // the first stage's pull-down runs on from MN6's VGND contact over uncontacted nodes: the held-on
+    // nfets, then MN3 and MN2
+    let held: Vec<i64> = (0..HELD.len() as i64).map(|k| c1g + contacted + k * shared).collect();
+    let mn3 = held[HELD.len() - 1] + shared;
     let clk1 = mn3 + shared;
     let clk2 = clk1 + apart;
     // the branch pads share one npc box, which reaches up to DB's pad over the p row and must stay
@@ -160,18 +167,21 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let pb_x = dcol + l / 2 + rule("poly.2") + pad;
     let p_x = pb_x + licon + li_space;
     let p_out = p_x - pb1 - ct;
-    // latch strip: the D column passes left of the PB pad beside MP22
-    let d_col = p_x + licon + li_space;
+    // PN's inverter on a strip of its own right of P's column, its supply contact difftap.3 clear of P's
+    let pn_g = p_x + licon / 2 + rule("licon.5a") + rule("difftap.3") + rule("licon.5a") + licon / 2 + ct;
+    let pn_x = pn_g + ct;
+    // latch strip: the D column passes left of the PN pad beside MP22
+    let d_col = pn_x + licon + li_space;
     let tg = d_col + licon + li_space + step;
-    // the P pad right of the M contact and the PB pad of MN27, on the lowest poly contact row, keep
+    // the P pad right of the M contact and the PN pad of MN27, on the lowest poly contact row, keep
     // poly.2 diagonally
     let p_pad = tg + ct + licon / 2 + li_space + licon / 2;
     let n_top = nb(z.n) + z.n;
-    let pb_row = (n_top + rule("licon.14"), n_top + rule("licon.14") + licon);
-    let p_mid = pb_row.1 + ea + rule("poly.2") + l / 2;
+    let pn_row = (n_top + rule("licon.14"), n_top + rule("licon.14") + licon);
+    let p_mid = pn_row.1 + ea + rule("poly.2") + l / 2;
     let p_row = (p_mid - licon / 2, p_mid + licon / 2);
-    let fb = p_pad + 2 * pad + clear(rule("poly.2"), (p_row.0 - ea) - (pb_row.1 + ea));
-    // the QI pad of MN28 and MP25 keeps poly.2 from the PB pad beside it
+    let fb = p_pad + 2 * pad + clear(rule("poly.2"), (p_row.0 - ea) - (pn_row.1 + ea));
+    // the QI pad of MN28 and MP25 keeps poly.2 from the PN pad beside it
     let qc = fb + free;
     let mc = qc + contacted;
     let oc = mc + apart;
@@ -183,7 +193,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     let (nk, pk) = (Kind::Nfet, Kind::PfetHvt);
     let (c, sc, sh) = (End::Contact, End::SharedContact, End::Shared);
     let x0 = |col: i64, m: &Mos| col - m.l / 2 - m.first_gate();
-    let length = |dname: &str| topo.devices.iter().find(|d| d.name == dname).map_or(l, |d| d.l);
 
     // p row
     let mut gp = std::collections::HashMap::new();
@@ -195,6 +204,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MP9", clk2, z.p, c, c, ["VPWR", "PB"], (0, 0)),
         ("MP19", dcol, z.p, c, sc, ["DB", "VPWR"], (0, 0)),
         ("MP17", pb1, z.p_out, sc, c, ["", "P"], (step_off, p_out)),
+        ("MP31", pn_g, z.p, c, c, ["VPWR", "PN"], (0, 0)),
         ("MP22", tg, z.p, c, sc, ["D", "M"], (0, 0)),
         ("MP26", fb, z.p, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MP25", qc, z.p, sh, sc, ["", "VPWR"], (qc - fb - shared, 0)),
@@ -215,7 +225,10 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN16", ckd, z.n_stack, c, sh, ["y", ""], (0, reach)),
         ("MN8", c2g, z.n, c, c, ["VGND", "CKD"], (0, 0)),
         ("MN6", c1g, z.n_chain, c, sc, ["c2", "VGND"], (0, 0)),
-        ("MN4", mn4, z.n_chain, sc, sh, ["", ""], (0, 0)),
+        ("MN4A", held[0], z.n_chain, sc, sh, ["", ""], (0, 0)),
+        ("MN4B", held[1], z.n_chain, sh, sh, ["", ""], (0, 0)),
+        ("MN4C", held[2], z.n_chain, sh, sh, ["", ""], (0, 0)),
+        ("MN4D", held[3], z.n_chain, sh, sh, ["", ""], (0, 0)),
         ("MN3", mn3, z.n_chain, sh, sh, ["", ""], (0, 0)),
         ("MN2", clk1, z.n_chain, sh, c, ["", "c1"], (0, 0)),
         ("MN11", clk2, z.n_stack, c, sc, ["PB", "x"], (0, 0)),
@@ -225,6 +238,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN14", mn14, z.n_stack, sh, c, ["", "x"], (mn14 - mn15 - shared, 0)),
         ("MN20", dcol, z.n, c, sc, ["DB", "VGND"], (0, 0)),
         ("MN18", pb1, z.n_out, sc, c, ["", "P"], (step_off, p_out)),
+        ("MN32", pn_g, z.n, c, c, ["VGND", "PN"], (0, 0)),
         ("MN21", tg, z.n, c, sc, ["D", "M"], (0, 0)),
         ("MN27", fb, z.n, sc, sh, ["", ""], (fb - tg - contacted, 0)),
         ("MN28", qc, z.n, sh, sc, ["", "VGND"], (qc - fb - shared, 0)),
@@ -232,7 +246,6 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN30", oc, z.n_out, c, c, ["VGND", "Q"], (0, 0)),
     ] {
         let mut m = mos(nk, w, left, right);
-        m.l = length(dname);
         m.extra = stretch;
         let g = cv.mos(dname, &m, x0(col, &m), nb(w), &nets)?[0];
         gn.insert(dname, g);
@@ -248,6 +261,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         ("MN11", "MP9"),
         ("MN20", "MP19"),
         ("MN18", "MP17"),
+        ("MN32", "MP31"),
         ("MN28", "MP25"),
         ("MN24", "MP23"),
         ("MN30", "MP29"),
@@ -255,11 +269,15 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
         cv.poly(across(gn[n], gp[p]));
     }
 
-    // MN4's gate up to a VPWR pad over the bare stretch of the p row between MP5 and MP1, from the gate's
-    // right end, so that the pad's npc keeps npc.2 from c1's and is not bridged over MP5's contact
+    // the held-on gates joined by a bar poly.4 over their diffusion, and MN4D's gate on up to a VPWR pad over
+    // the bare stretch of the p row between MP5 and MP1, so that the pad's npc keeps npc.2 from c1's and is
+    // not bridged over MP5's contact
+    let (first, last) = (gn[HELD[0].0], gn[HELD[HELD.len() - 1].0]);
+    let bar_y = nb(z.n_chain) + z.n_chain + rule("poly.4");
+    cv.poly(Rect::new(first.x0, bar_y, last.x1, bar_y + l));
     let tie = (p_li.0 + li_pad, p_li.0 + li_pad + licon);
-    let tie_x = gn["MN4"].x1 - l / 2;
-    cv.poly(Rect::new(tie_x - l / 2, gn["MN4"].y1, tie_x + l / 2, tie.0));
+    let tie_x = last.cx();
+    cv.poly(Rect::new(tie_x - l / 2, last.y1, tie_x + l / 2, tie.0));
     cv.poly_contact("VPWR", cut(tie_x, tie), false, false);
 
     // supply contacts to the rails
@@ -399,19 +417,30 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.li("D", span(d_b, d_pad + li_pad, l1));
     cv.poly_contact("D", cut(d_pad, l1), false, true);
 
-    // PB: pads on MN18 and MP17, beside MP22 and under MN27
+    // PB: pad on MN18 and MP17
     cv.poly_contact("PB", cut(pb_x, l3), false, false);
     cv.li("PB", column(pb_x, l3.0 - li_pad, t2.1));
     cv.mcon("PB", cut(pb_x, t2));
-    let pb_tg = tg - step;
-    cv.poly_contact("PB", cut(pb_tg, l1), false, false);
-    cv.poly(Rect::new(pb_tg, l1.0 - ea, gp["MP22"].x1, gp["MP22"].y0));
-    cv.li("PB", column(pb_tg, t2.0, l1.1 + li_pad));
-    cv.mcon("PB", cut(pb_tg, t2));
-    cv.poly_contact("PB", cut(fb, pb_row), false, false);
-    cv.li("PB", column(fb, pb_row.0 - li_pad, t2.1));
-    cv.mcon("PB", cut(fb, t2));
-    cv.met1("PB", strap(cut(pb_n, t2), cut(fb, t2)));
+    cv.met1("PB", strap(cut(pb_n, t2), cut(pb_x, t2)));
+
+    // P to MN32 and MP31 along l3 from the driver's drains, to a pad stepped left of the gate, clear of PN's column
+    let pn_pad = pn_g - step;
+    cv.poly_contact("P", cut(pn_pad, l3), false, false);
+    cv.poly(Rect::new(pn_pad, l3.0 - ea, pn_g + l / 2, l3.1 + ea));
+    cv.li("P", span(p_x, pn_pad, l3));
+
+    // PN: both drains straight across, met1 at t2 to pads beside MP22 and under MN27
+    cv.li("PN", column(pn_x, n_li.0, p_li.1));
+    cv.mcon("PN", cut(pn_x, t2));
+    let pn_tg = tg - step;
+    cv.poly_contact("PN", cut(pn_tg, l1), false, false);
+    cv.poly(Rect::new(pn_tg, l1.0 - ea, gp["MP22"].x1, gp["MP22"].y0));
+    cv.li("PN", column(pn_tg, t2.0, l1.1 + li_pad));
+    cv.mcon("PN", cut(pn_tg, t2));
+    cv.poly_contact("PN", cut(fb, pn_row), false, false);
+    cv.li("PN", column(fb, pn_row.0 - li_pad, t2.1));
+    cv.mcon("PN", cut(fb, t2));
+    cv.met1("PN", strap(cut(pn_x, t2), cut(fb, t2)));
 
     // P: drains straight across, met1 at t1 to a pad between MN21 and MP26, whose poly jogs to it
     cv.li("P", column(p_x, n_li.0, p_li.1));
@@ -426,7 +455,7 @@ pub fn ob_plff_1() -> Result<Cell, BuildError> {
     cv.poly(Rect::new(p_pad, p_mid - l / 2, gp["MP26"].x1, p_mid + l / 2));
     cv.poly(Rect::new(gp["MP26"].x0, p_mid - l / 2, gp["MP26"].x1, gp["MP26"].y0));
 
-    // D at the transmission gate: contacts joined left of the PB pad, met1 at t4
+    // D at the transmission gate: contacts joined left of the PN pad, met1 at t4
     let d_tg = tg - ct;
     cv.li("D", Rect::new(d_col - licon / 2, n_li.0, d_tg + licon / 2, n_li.1));
     cv.li("D", column(d_col, n_li.0, p_li.1));
