@@ -22,15 +22,15 @@ module ob_plff_1 (
 
     specify
         // cell_rise and cell_fall of CLK to Q, each its table's centre entry, index 4 of 7 by 4 of 7 (slew 0.122474 ns, load 0.00900162 pF)
-        (posedge CLK => (Q +: D)) = (0.514, 0.503);
+        (posedge CLK => (Q +: D)) = (0.504, 0.518);
         // least high pulse of CLK: min_pulse_width rise_constraint, its table's centre entry, index 2 of 3 (CLK slew 0.5 ns)
-        $width(posedge CLK, 0.481);
+        $width(posedge CLK, 0.304);
         // least low pulse of CLK: min_pulse_width fall_constraint, its table's centre entry, index 2 of 3 (CLK slew 0.5 ns)
-        $width(negedge CLK, 0.493);
+        $width(negedge CLK, 0.432);
         // setup and hold of D rising: rise_constraint of each, its table's centre entry, index 2 of 3 by 2 of 3 (CLK slew 0.5 ns, D slew 0.5 ns)
-        $setuphold(posedge CLK, posedge D, 0.107, 0.766);
+        $setuphold(posedge CLK, posedge D, 0.014, 0.766);
         // setup and hold of D falling: fall_constraint of each, its table's centre entry, index 2 of 3 by 2 of 3 (CLK slew 0.5 ns, D slew 0.5 ns)
-        $setuphold(posedge CLK, negedge D, 0.158, 0.761);
+        $setuphold(posedge CLK, negedge D, 0.172, 0.713);
     endspecify
 endmodule
 `endcelldefine
