@@ -191,4 +191,9 @@ signoff/pending.
      - medium
      - D's internal_power carries when conditions on CLK and the stored state.
      - internal_power on D with when conditions on CLK and Q in both libraries.
-
+   * - W1
+     - ob_plff_1's feedback took PB, whose slow rise closed it before P fell, so a 1 from nor2_1 at ss
+       25 C was lost.
+     - high
+     - MP22 and MN27 take PN, P's own complement.
+     - Rows ob_plff_1_pulse_margin, ob_plff_1_kit_capture_errors and ob_plff_1_kit_mismatch_errors.

@@ -44,7 +44,7 @@ signoff/obrine.limits.toml is a locked copy of the specification's limits and is
 |---|---|---|---|
 | ob_tspcff_1 | rising-edge TSPC D flip-flop, dynamic inner nodes, second stage precharged only when D or Q is 1 | 12 sites, 5.52 x 2.72 um | doc/cells/ob_tspcff_1.md |
 | ob_tspcffrn_1 | ob_tspcff_1 with an active-low asynchronous reset RESET_B | 13 sites, 5.98 x 2.72 um | doc/cells/ob_tspcffrn_1.md |
-| ob_plff_1 | rising-edge D flip-flop: static latch with its own pulse generator, which fires only when D differs from Q | 28 sites, 12.88 x 2.72 um | doc/cells/ob_plff_1.md |
+| ob_plff_1 | rising-edge D flip-flop: static latch with its own pulse generator, which fires only when D differs from Q | 31 sites, 14.26 x 2.72 um | doc/cells/ob_plff_1.md |
 
 The plan's other cells are listed in signoff/pending.
 

@@ -65,7 +65,7 @@ flop, so its hold covers the whole internal pulse.
 
 Leakage of a cell with dynamic nodes is taken from a transient hold of each state, never from a DC
 operating point, because a DC point can settle in a state that the cell never reaches within its
-retention time. The cells' mean leakage is 21 to 113 pW (ob_tspcff_1 at tt to ob_plff_1 at ss), and at
+retention time. The cells' mean leakage is 21 to 119 pW (ob_tspcff_1 at tt to ob_plff_1 at ss), and at
 these levels the simulator's gmin of 1e-12 S a junction adds a share of the same order: a scratch run
 of ob_tspcff_1 at tt with gmin and abstol at 1e-15 read 1 to 13 pW a state, against 18 to 26 pW here.
 The hold is 20 us because a 1 us hold left floating-node currents that read some states below zero.
@@ -80,7 +80,7 @@ iverilog read the models in the tests.
 
 ## Figures
 
-Centre entries of the committed libraries (lib/ at commit 48fb34e, `make liberty`): CLK to Q at a
+Centre entries of the committed libraries (lib/ at commit 53a8f1a, `make liberty`): CLK to Q at a
 slew of 0.122 ns and a load of 9.0 fF (tt) or 0.224 ns and 13.2 fF (ss), and the constraints and pulse
 widths at the middle slews, 0.5 ns at tt and 2.5 ns at ss. Times in ps.
 
@@ -88,10 +88,10 @@ widths at the middle slews, 0.5 ns at tt and 2.5 ns at ss. Times in ps.
 |---|---|---|---|---|---|
 | ob_tspcff_1 | tt | 198.1 / 256.9 | 501.3 / 508.5 | 116.4 / -383.1 | 232.4 / 536.8 |
 | ob_tspcffrn_1 | tt | 219.1 / 256.7 | 501.3 / 529.9 | 100.3 / -404.6 | 268.4 / 534.0 |
-| ob_plff_1 | tt | 514.3 / 502.9 | 107.4 / 157.6 | 766.3 / 760.9 | 481.4 / 492.5 |
+| ob_plff_1 | tt | 503.9 / 517.8 | 14.3 / 171.9 | 766.3 / 712.6 | 304.4 / 431.6 |
 | ob_tspcff_1 | ss | 347.1 / 410.0 | 1291.7 / 1372.4 | 373.4 / -988.9 | 704.6 / 1318.8 |
 | ob_tspcffrn_1 | ss | 389.8 / 410.1 | 1392.6 / 1412.8 | 328.0 / -1034.3 | 788.9 / 1300.8 |
-| ob_plff_1 | ss | 773.1 / 725.3 | 1069.7 / 988.9 | 2401.7 / 2447.1 | 831.1 / 1288.7 |
+| ob_plff_1 | ss | 762.5 / 745.1 | 1049.5 / 1069.7 | 2386.6 / 2295.7 | 481.8 / 1132.2 |
 
 ob_tspcffrn_1's RESET_B, at the same points: RESET_B to Q 246.5 ps (tt) and 373.6 ps (ss), recovery
 522.8 and 1372.4 ps, removal -21.5 and -60.5 ps, least RESET_B low 522.9 and 1349.0 ps.
@@ -100,11 +100,11 @@ A hold is D's change after the edge, so ob_plff_1's hold covers its internal pul
 a TSPC cell's falling D is D falling before the edge while a 1 is still captured.
 
 The tt library's CLK to Q at the centre of the grid against each cell's capture bench, run on the same
-extracted netlist with its CLK ramps and load set to that point (tests/test_char_views.py, at commit
-48fb34e):
+extracted netlist with its CLK ramps and load set to that point (tests/test_char_views.py, ob_tspcff_1
+and ob_tspcffrn_1 at commit 48fb34e, ob_plff_1 at c989480):
 
 | cell | Liberty rise / fall (ps) | capture bench rise / fall (ps) |
 |---|---|---|
 | ob_tspcff_1 | 198.1 / 256.9 | 197.9 / 256.6 |
 | ob_tspcffrn_1 | 219.1 / 256.7 | 219.1 / 256.4 |
-| ob_plff_1 | 514.3 / 502.9 | 514.8 / 503.0 |
+| ob_plff_1 | 503.9 / 517.8 | 503.9 / 517.8 |
