@@ -194,3 +194,38 @@ The characterisation took 2257 s of one core, 4758 transients. On 8 cores the lo
 sets the stage, and the script took 765 s, 13 minutes, inside the 30 minute budget. A 2-core machine
 runs two cell-corners at a time: about 2257 / 2 s, 19 minutes, plus half of pcells' 278 s beside it and
 206 s for the other stages, about 25 minutes for the whole script, inside the specification's 60.
+
+## Commit af69213
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome30 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared, on an otherwise idle machine. ob_plff_1 is the 31-site cell of c989480.
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 6 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 23 | 0 |
+| pcells | `signoff run signoff/pcells.toml`, beside the characterisation | 296 | 0 |
+| characterise | `make liberty` and `make verilog` into build/lib and build/verilog, every cell | 672 | 0 |
+| tests | `make extract`, `cargo test`, pytest (245 passed, 2 listed misses) | 141 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault and the kit capture rows | 71 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 54 | 0 |
+| total | wall clock, pcells inside characterise | 967 | 0 |
+
+| cell | corner | transients | time (s) |
+|---|---|---|---|
+| ob_tspcff_1 | tt_025C_1v80 | 642 | 200 |
+| ob_tspcff_1 | ss_100C_1v80 | 642 | 269 |
+| ob_tspcffrn_1 | tt_025C_1v80 | 1095 | 445 |
+| ob_tspcffrn_1 | ss_100C_1v80 | 1095 | 645 |
+| ob_plff_1 | tt_025C_1v80 | 642 | 443 |
+| ob_plff_1 | ss_100C_1v80 | 642 | 669 |
+
+The GDS run ended SIGNOFF OPEN with routed alone open. lock, drc, abutment, lvs, pex, lef, original, spec
+(eight rows), rebuilt (lef/, cdl/, lib/ and verilog/), liberty (41 items), logic (16 items), arcs (119
+items), goals and faults passed for all three cells. The .mag run passed its drawn checks and the eight
+spec rows.
+
+The characterisation took 2671 s of one core, 4758 transients. On 8 cores the longest cell-corner, 669 s,
+ob_plff_1 at ss with 35 devices, sets the stage, and the script took 967 s, 16 minutes, inside the 30
+minute budget. A 2-core machine runs two cell-corners at a time: about 2671 / 2 s, 22 minutes, plus half
+of pcells' 296 s beside it and 295 s for the other stages, about 30 minutes for the whole script, inside
+the specification's 60. That estimate was not run on a 2-core machine.
