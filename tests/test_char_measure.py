@@ -159,32 +159,94 @@ def test_the_least_width_at_each_slew_is_the_greatest_over_cases_in_either_order
     assert Fixed().least_width(lambda slew, case: found[case] + slew, (0, 1)) == [0.31, 0.8, 1.8]
 
 
-class Removal(measure.Characteriser):
-    """a flop whose reset may be released from limit[pulsed] after the edge on, pulsed when CLK rose
-    before the edge under test"""
+def level_at(wave, t):
+    """a PWL wave's level at t, straight between its points"""
+    points = wave.points
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
 
-    def __init__(self, limit):
+
+def rises(wave):
+    return [(start + end) / 2 for (start, low), (end, high) in zip(wave.points, wave.points[1:]) if high > low]
+
+
+def falls(wave):
+    return [(start + end) / 2 for (start, high), (end, low) in zip(wave.points, wave.points[1:]) if high > low]
+
+
+class Removal(measure.Characteriser):
+    """a flop whose reset may be released from limit[history] after the edge on; each run names its
+    history from the waves alone, and the waves are held to what every history needs"""
+
+    def __init__(self, limit, stores=True):
         self.cell = type("cell", (), {"reset": "RESET_B", "inputs": ["CLK", "D", "RESET_B"], "name": "ob_case_1"})()
-        self.vdd, self.half, self.limit, self.runs = 1.8, 0.9, limit, []
+        self.vdd, self.half, self.limit, self.runs, self.stores = 1.8, 0.9, limit, [], stores
+        self.steps = set()
+
+    def history(self, waves):
+        clk, d, reset = waves["CLK"], waves["D"], waves["RESET_B"]
+        if reset.points[0][1] == 0:
+            return "pulsed" if len(rises(clk)) > 1 else "powered"
+        assert len(rises(clk)) == 2 and len(falls(reset)) == 1
+        asserted = falls(reset)[0]
+        # RESET_B falls with CLK low, after the stored edge
+        assert level_at(clk, asserted - 0.05) == level_at(clk, asserted + 0.05) == 0
+        assert asserted > falls(clk)[0]
+        return round(d.points[0][1] / self.vdd), round(level_at(d, asserted) / self.vdd)
 
     def run(self, waves, load, stop, measures, allowed=(), max_step=measure.MAX_STEP_PS):
-        def rises(wave):
-            return [(start + end) / 2 for (start, low), (end, high) in zip(wave.points, wave.points[1:]) if high > low]
+        history = self.history(waves)
+        clk, d, reset = waves["CLK"], waves["D"], waves["RESET_B"]
+        edge = rises(clk)[-1]
+        release = rises(reset)[0]
+        # D is 1 through both ramps, which start after every other move and end before the run does
+        ramp_start = min(p[0] for p in clk.points[-4:-3] + reset.points[-2:-1])
+        assert all(t <= ramp_start for t, _ in d.points) and d.points[-1][1] == self.vdd
+        assert stop > max(t for wave in waves.values() for t, _ in wave.points)
+        self.runs.append(history)
+        self.steps.add(max_step)
+        got = {"v_before": 0.0, "t_cross": None if release - edge >= self.limit[history] else edge + 0.1}
+        if "v_stored" in measures:
+            stored = history[0] if self.stores else 1 - history[0]
+            got["v_stored"] = stored * self.vdd
+        return got
 
-        edges = rises(waves["CLK"])
-        pulsed = len(edges) > 1
-        release = rises(waves["RESET_B"])[0] - edges[-1]
-        self.runs.append(pulsed)
-        return {"v_before": 0.0, "t_cross": None if release >= self.limit[pulsed] else edges[-1] + 0.1}
 
-
-@pytest.mark.parametrize("limit", [{True: -0.36, False: -0.34}, {True: -0.34, False: -0.36}])
-def test_removal_is_the_greater_of_the_two_histories_in_either_order(limit):
+@pytest.mark.parametrize("greatest", measure.REMOVAL_HISTORIES)
+def test_removal_is_the_greatest_over_every_history_whichever_it_is(greatest):
+    limit = {history: -0.36 for history in measure.REMOVAL_HISTORIES}
+    limit[greatest] = -0.34
     removal = Removal(limit)
     found = removal.removal(0.3, 0.006)
-    assert set(removal.runs) == {True, False}
+    assert set(removal.runs) == set(measure.REMOVAL_HISTORIES)
+    # the release races Y's discharge, which the searches' 20 ps step misses by a few ps
+    assert removal.steps == {measure.MAX_STEP_PS}
     span = (0.3 + 0.006) / measure.SWING + measure.LONG
     assert -0.34 <= found <= -0.34 + 2 * span / 2 ** measure.STEPS
+
+
+def test_the_histories_cover_every_stored_q_and_d_that_precharges_y():
+    stored = [h for h in measure.REMOVAL_HISTORIES if isinstance(h, tuple)]
+    assert sorted(stored) == [(0, 1), (1, 0), (1, 1)]
+
+
+@pytest.mark.parametrize("slews", [(0.006, 3.0), (3.0, 0.006)])
+def test_a_stored_history_holds_its_shape_at_both_ends_of_the_bracket(slews):
+    removal = Removal({history: 0.0 for history in measure.REMOVAL_HISTORIES})
+    rc, rr = (s / measure.SWING for s in slews)
+    span = rc + rr + measure.LONG
+    for offset in (-span, span):
+        waves, edge, stop, shown = removal.removal_waves((0, 1), rc, rr, span, offset)
+        assert removal.history(waves) == (0, 1)
+        assert rises(waves["RESET_B"])[0] == pytest.approx(edge + offset)
+
+
+def test_a_history_whose_edge_did_not_store_its_value_fails():
+    removal = Removal({history: -0.3 for history in measure.REMOVAL_HISTORIES}, stores=False)
+    with pytest.raises(measure.CharError, match="removal history"):
+        removal.removal_after(0.3, 0.006, (1, 1))
 
 
 # the kit's index

@@ -20,6 +20,9 @@ STEPS = 10
 MAX_STEP_PS = 5
 # searches judge 50% crossings alone; on ob_tspcff_1 they came within 3 ps of a 5 ps step in a third of the time
 SEARCH_STEP_PS = 20
+# a removal release races Y's discharge: on ob_tspcffrn_1 at tt, after a stored 1, a release 7.9 ps after a
+# 0.01 ns edge kept Q at 0 at a 20 ps step and let the edge set Q at 5 ps and at 1 ps
+REMOVAL_STEP_PS = MAX_STEP_PS
 RAIL = 0.05  # Q within this fraction of VDD of its rail before an edge
 HELD_RAMP = 0.1  # 0-100% ramp of an input that a point does not sweep
 LEAD = 0.5  # from the operating point to the first ramp
@@ -32,6 +35,10 @@ LEAKAGE_WINDOW = 10000.0
 LEAKAGE_STEP_PS = 1000
 STEP_RETRIES = 60
 TAIL = 0.001  # past the last measured instant, which rounding would otherwise put outside the run
+# removal's histories before the edge under test, with D at 1 there: a CLK pulse under the reset, which
+# discharges the dynamic node Y; RESET_B low from the operating point, which leaves Y part-charged; and
+# (Q stored, D) with RESET_B asserted while CLK is low, where a stored 1 or a D of 1 leaves Y precharged
+REMOVAL_HISTORIES = ("pulsed", "powered", (1, 1), (1, 0), (0, 1))
 
 
 class CharError(RuntimeError):
@@ -192,7 +199,7 @@ class Characteriser:
         searches = 4 * 9 + 6 + 6
         delays = 49
         if self.cell.reset:
-            searches += 3 * 9 + 6
+            searches += (1 + len(REMOVAL_HISTORIES)) * 9 + 6
             delays += 49
         inputs = len(self.cell.inputs)
         return 1 + inputs + delays + searches * (STEPS + 2) + inputs * 7 + STEP_RETRIES
@@ -467,27 +474,56 @@ class Characteriser:
 
     def removal(self, clk_slew, reset_slew):
         """least time from the edge to the reset's release that keeps Q at 0 until the next edge, the
-        greater of the two histories"""
-        # a clock pulse under the reset discharges the dynamic node y and the operating point does not,
-        # so either history can give the later release
-        found = {pulsed: self.removal_after(clk_slew, reset_slew, pulsed) for pulsed in (True, False)}
+        greatest over REMOVAL_HISTORIES"""
+        found = {history: self.removal_after(clk_slew, reset_slew, history) for history in REMOVAL_HISTORIES}
         return judge.greatest(found)[1]
 
-    def removal_after(self, clk_slew, reset_slew, pulsed):
-        """removal with CLK pulsed once under the reset before the edge, or held low from the operating point"""
+    def removal_waves(self, history, rc, rr, span, offset):
+        """(waves, edge under test, stop, {measure: (time, Q's level)} that the history must show) with
+        the release offset after the edge and D at 1 at the edge"""
+        if history in ("pulsed", "powered"):
+            first, edge, stop = self.constraint_timeline(rc, rr, span)
+            reset = Wave(0.0)
+            reset.move(edge + offset, self.vdd, rr)
+            waves = {"CLK": self.clock(first if history == "pulsed" else None, edge, rc), "D": Wave(self.vdd),
+                     self.cell.reset: reset}
+            return waves, edge, stop, {}
+        stored, asserted = history
+        # with RESET_B high, CLK stores Q at rise and falls at fall; D takes its value at the assertion, RESET_B
+        # falls with CLK low, and D rises under the reset; every move has a held ramp and a quarter of LONG
+        rise = LEAD + HELD_RAMP / 2
+        fall = rise + LONG / 2
+        moves = [fall + k * LONG / 4 for k in (1, 2, 3)]
+        clk, d, reset = Wave(0.0), Wave(stored * self.vdd), Wave(self.vdd)
+        clk.move(rise, self.vdd, HELD_RAMP)
+        clk.move(fall, 0.0, HELD_RAMP)
+        if asserted != stored:
+            d.move(moves[0], asserted * self.vdd, HELD_RAMP)
+        reset.move(moves[1], 0.0, HELD_RAMP)
+        if not asserted:
+            d.move(moves[2], self.vdd, HELD_RAMP)
+        # the test edge's ramp and the earliest release's ramp start a quarter of LONG after D's move
+        edge = moves[2] + HELD_RAMP / 2 + LONG / 4 + max(rc / 2, span + rr / 2)
+        clk.move(edge, self.vdd, rc)
+        clk.move(edge + rc + LONG, 0.0, rc)
+        reset.move(edge + offset, self.vdd, rr)
+        stop = edge + span + rr / 2 + LONG + rc / 2 + settle(CONSTRAINT_LOAD)
+        return {"CLK": clk, "D": d, self.cell.reset: reset}, edge, stop, {"v_stored": (moves[1] - HELD_RAMP, stored)}
+
+    def removal_after(self, clk_slew, reset_slew, history):
+        """removal after one of REMOVAL_HISTORIES, searched from a release span before the edge to span after"""
         rc, rr = clk_slew / SWING, reset_slew / SWING
         span = rc + rr + LONG
-        first, edge, stop = self.constraint_timeline(rc, rr, span)
-        start = edge - rc / 2
 
         @functools.lru_cache(None)
         def passes(offset):
-            reset = Wave(0.0)
-            reset.move(edge + offset, self.vdd, rr)
-            clk = self.clock(first if pulsed else None, edge, rc)
-            waves = {"CLK": clk, "D": Wave(self.vdd), self.cell.reset: reset}
+            waves, edge, stop, shown = self.removal_waves(history, rc, rr, span, offset)
+            start = edge - rc / 2
             measures = {"v_before": f"find v(Q) at={seconds(start)}", "t_cross": self.crossing(self.half, "cross", start)}
-            got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross",), max_step=SEARCH_STEP_PS)
+            measures.update({name: f"find v(Q) at={seconds(t)}" for name, (t, _) in shown.items()})
+            got = self.run(waves, CONSTRAINT_LOAD, stop, measures, allowed=("t_cross",), max_step=REMOVAL_STEP_PS)
+            for name, (t, level) in shown.items():
+                self.rail(got[name], level, f"at {t:.4f} ns, before the reset of removal history {history}")
             self.rail(got["v_before"], 0, f"before the removal edge at {edge:.4f} ns")
             return judge.removal(got["t_cross"])
 
