@@ -38,7 +38,7 @@ module ob_tspcffrn_1 (
         // setup and hold of D falling: fall_constraint of each, its table's centre entry, index 2 of 3 by 2 of 3 (CLK slew 0.5 ns, D slew 0.5 ns)
         $setuphold(posedge CLK, negedge D, 0.530, -0.405);
         // recovery and removal of RESET_B: rise_constraint of each, its table's centre entry, index 2 of 3 by 2 of 3 (CLK slew 0.5 ns, RESET_B slew 0.5 ns)
-        $recrem(posedge RESET_B, posedge CLK, 0.523, -0.021);
+        $recrem(posedge RESET_B, posedge CLK, 0.523, 0.064);
         // least low pulse of RESET_B: min_pulse_width fall_constraint, its table's centre entry, index 2 of 3 (RESET_B slew 0.5 ns)
         $width(negedge RESET_B, 0.523);
     endspecify
