@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """RESET_B of ob_tspcffrn_1 released at the Liberty's removal after a stored value: at every entry of the
 removal_rising table, and after each stored Q and each D at the assertion, Q must stay at 0 until the next
-rising edge."""
+rising edge. At the entry that signoff's arcs check judges, a release 5% of CLK's ramp sooner must let the
+edge move Q in some history, so that the table is not larger than the cell needs there."""
 import math
 import os
 import re
@@ -24,6 +25,10 @@ HISTORIES = ((1, 1), (1, 0), (0, 1), (0, 0))
 # times in ns. Held moves have 0.1 ns 0-100% ramps: CLK stores Q at 1.0 ns and falls at 2.5 ns, D takes
 # the history's value at 3.0 ns, RESET_B falls at 4.0 ns with CLK low, and D rises under the reset at
 # 4.5 ns. The edge under test and the release follow, GAP after D's move at the earliest.
+# signoff's arcs check tries the removal at the centre CLK slew and the first RESET_B slew, and a release
+# 5% of CLK's 0-100% ramp before it (41.67 ps at tt, with CLK at 0.5 ns)
+SHORT = 0.05
+
 HELD_RAMP = 0.1
 STORE, CLK_FALL, D_SET, ASSERT, D_UP = 1.0, 2.5, 3.0, 4.0, 4.5
 GAP = 0.5
@@ -161,28 +166,44 @@ def summary(peaks, vdd):
     return sum(peak > vdd / 2 for peak in peaks.values()), peaks[worst], worst
 
 
+def short_entry(clk_slews):
+    """(row, column) of the entry signoff's arcs check judges: the centre CLK slew, the first RESET_B slew"""
+    if len(clk_slews) % 2 == 0:
+        raise BenchError(f"{len(clk_slews)} CLK slews have no centre")
+    return len(clk_slews) // 2, 0
+
+
 def run(header, netlist, liberty, vdd, folder, report=print):
-    """every point's peak in V, by (history, CLK slew, RESET_B slew)"""
+    """({(history, CLK slew, RESET_B slew): Q's peak in V} at every entry, {history: Q's peak in V} with the
+    release SHORT of CLK's ramp before the removal at short_entry)"""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
     clk_slews, reset_slews, rows, swing = removal_table(liberty)
     ports = flop_deck.ports(netlist, CELL)
-    peaks = {}
+
+    def peak(name, history, clk_slew, reset_slew, release):
+        run_folder = Path(folder) / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        text = point_deck(header, netlist, ports, history, clk_slew / swing, reset_slew / swing, release, vdd)
+        output = flop_deck.simulate(run_folder, text)
+        got = {name: measured(output, name) for name in ("q_stored", "q_reset", "q_peak")}
+        judge(history, got["q_stored"], got["q_reset"], got["q_peak"], vdd)
+        report(f"stored Q {history[0]}, D {history[1]} at the assertion, CLK slew {clk_slew:g} ns, RESET_B slew "
+               f"{reset_slew:g} ns, release {release * 1e3:.1f} ps after the edge: Q peaks at {got['q_peak']:.3f} V")
+        return got["q_peak"]
+
+    peaks, short = {}, {}
     for history in HISTORIES:
         for i, clk_slew in enumerate(clk_slews):
             for j, reset_slew in enumerate(reset_slews):
-                removal = rows[i][j]
-                run_folder = Path(folder) / f"q{history[0]}d{history[1]}_c{i}_r{j}"
-                run_folder.mkdir(parents=True, exist_ok=True)
-                text = point_deck(header, netlist, ports, history, clk_slew / swing, reset_slew / swing, removal, vdd)
-                output = flop_deck.simulate(run_folder, text)
-                got = {name: measured(output, name) for name in ("q_stored", "q_reset", "q_peak")}
-                judge(history, got["q_stored"], got["q_reset"], got["q_peak"], vdd)
-                peaks[(history, clk_slew, reset_slew)] = got["q_peak"]
-                report(f"stored Q {history[0]}, D {history[1]} at the assertion, CLK slew {clk_slew:g} ns, RESET_B slew "
-                       f"{reset_slew:g} ns, release {removal * 1e3:.1f} ps after the edge: Q peaks at {got['q_peak']:.3f} V")
-    return peaks
+                peaks[(history, clk_slew, reset_slew)] = peak(f"q{history[0]}d{history[1]}_c{i}_r{j}", history,
+                                                              clk_slew, reset_slew, rows[i][j])
+    i, j = short_entry(clk_slews)
+    for history in HISTORIES:
+        release = rows[i][j] - SHORT * clk_slews[i] / swing
+        short[history] = peak(f"q{history[0]}d{history[1]}_short", history, clk_slews[i], reset_slews[j], release)
+    return peaks, short
 
 
 def main(argv):
@@ -199,8 +220,9 @@ def main(argv):
         return 2
     liberty = argv[1] if len(argv) > 1 else LIBERTY.format(corner=corner)
     try:
-        peaks = run(header, netlist, liberty, vdd, folder, lambda line: print(line, flush=True))
+        peaks, short = run(header, netlist, liberty, vdd, folder, lambda line: print(line, flush=True))
         errors, peak, worst = summary(peaks, vdd)
+        disturbed = summary(short, vdd)[0]
     except (BenchError, SimulationError, flop_deck.NetlistError, OSError) as e:
         print(f"ob_tspcffrn_1_removal: {e}", file=sys.stderr)
         return 1
@@ -209,6 +231,7 @@ def main(argv):
     print(f"removal_points = {len(peaks)}")
     print(f"removal_q_peak_mv = {peak * 1e3:.1f}")
     print(f"removal_errors = {errors}")
+    print(f"removal_short_disturbed = {disturbed}")
     return 0
 
 

@@ -147,6 +147,17 @@ def test_the_schematic_against_a_late_and_an_early_release(header, tmp_path, rem
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = []
-    peaks = bench.run(header, SCHEMATIC, one_entry(tmp_path, removal), 1.8, tmp_path / "runs", lines.append)
-    assert len(peaks) == len(lines) == 4
-    assert bench.summary(peaks, 1.8)[0] == errors
+    peaks, short = bench.run(header, SCHEMATIC, one_entry(tmp_path, removal), 1.8, tmp_path / "runs", lines.append)
+    assert len(peaks) == len(short) == 4 and len(lines) == 8
+    # the release short of the table is as late or as early, by under 1 ps
+    assert bench.summary(peaks, 1.8)[0] == bench.summary(short, 1.8)[0] == errors
+
+
+@pytest.mark.parametrize("slews, entry", [([0.01, 0.5, 1.5], (1, 0)), ([0.01], (0, 0))])
+def test_the_short_release_is_tried_at_the_centre_clk_slew_and_the_first_reset_slew(slews, entry):
+    assert bench.short_entry(slews) == entry
+
+
+def test_an_even_clk_index_has_no_centre():
+    with pytest.raises(bench.BenchError, match="no centre"):
+        bench.short_entry([0.01, 0.5])
