@@ -3,12 +3,12 @@ Design review
 
 The table below holds the findings R1 to R13 of the design review of the architecture, the cases S1 to
 S4 of the second review (filed as issue 5), the cases T1 and T2 of the review of the TSPC precharge
-change, and P1, found by routing a block with the cell. S1 to S4 were found by reading the plan, nothing
-was simulated for them, and each concerns a part that is not built yet. The second review and the
-precharge review gave no severities, so those of S1 to S4, T1 and T2 are the project's own. Each row
-gives the failing case, the fix made to the plan or the reason there is none, and the test or run that
-covers it. A row whose part is not built yet is marked pending and names the part and its row on
-signoff/pending.
+change, P1, found by routing a block with the cell, and W1 and L1, found by benches on the extracted
+cells. S1 to S4 were found by reading the plan, nothing was simulated for them, and each concerns a part
+that is not built yet. The second review and the precharge review gave no severities, and W1 and L1 came
+with none, so those of S1 to S4, T1, T2, W1 and L1 are the project's own. Each row gives the failing
+case, the fix made to the plan or the reason there is none, and the test or run that covers it. A row
+whose part is not built yet is marked pending and names the part and its row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,9 @@ signoff/pending.
      - high
      - MP22 and MN27 take PN, P's own complement.
      - Rows ob_plff_1_pulse_margin, ob_plff_1_kit_capture_errors and ob_plff_1_kit_mismatch_errors.
+   * - L1
+     - ob_tspcffrn_1's removal missed resets asserted with CLK low after a stored 1 or with D at 1, which
+       leave Y precharged, so an earlier release let the edge set Q.
+     - high
+     - Removal also searches these histories.
+     - Row ob_tspcffrn_1_removal_errors.

@@ -45,7 +45,7 @@ that a block mixing Obrine and kit flops sees one grid.
 | CLK to Q cell_rise, cell_fall, rise_transition, fall_transition | one transient a grid point that captures a 1 and then a 0, at a 5 ps largest step; delay from CLK at 50% to Q at 50%, transition from 20% to 80% |
 | internal energy on the Q arcs | supply energy over the same capture, less the state's leakage over the window and half the load's C V^2 at each edge, as the kit's tables take it |
 | setup, hold | bisection, 10 steps, of D's offset from the edge, for D rising and falling, at each CLK and D slew |
-| recovery, removal | bisection of RESET_B's release against the edge; removal is the greater of two histories (a CLK pulse under the reset before the edge, and none) |
+| recovery, removal | bisection of RESET_B's release against the edge. Removal is the greatest over five histories, each with D at 1 at the edge: a CLK pulse under the reset, RESET_B low from the operating point, and Q stored as 1 or 0 with D at 1 or 0 while RESET_B falls with CLK low, for the three pairs that leave the dynamic node Y precharged: (1, 1), (1, 0) and (0, 1) |
 | min_pulse_width | bisection of the CLK high, CLK low and RESET_B low width at each of the pin's slews, the greatest over both captured values (RESET_B: CLK high and low); after a CLK high pulse, D goes back to the other value 1 ns into the low phase and Q must hold until the next edge, so a pulse that leaves a pulsed latch open fails |
 | RESET_B to Q | the greater of CLK low and CLK high at RESET_B's fall |
 | pin capacitance | charge from the pin's source over its swing, the greatest over the states in which the edge leaves Q unchanged |
@@ -54,9 +54,13 @@ that a block mixing Obrine and kit flops sees one grid.
 
 A search brackets the pass-fail edge and runs both ends first; a bracket that does not hold the edge
 fails the cell-corner. Searches run at a 20 ps largest step, since they judge 50% crossings alone. A
-scratch comparison at commit 6682234 on ob_tspcff_1 at tt (setup of both D edges, hold of a captured 1, and the least
-CLK high and low of both values, all at 0.5 ns slews, run once at a 5 ps and once at a 20 ps step) gave the same setup,
-hold and CLK high within 0.1 ps and CLK low within 3 ps, in a third of the time.
+scratch comparison at commit 6682234 on ob_tspcff_1 at tt (setup of both D edges, hold of a captured 1,
+and the least CLK high and low of both values, all at 0.5 ns slews, run once at a 5 ps and once at a 20
+ps step) gave the same setup, hold and CLK high within 0.1 ps and CLK low within 3 ps, in a third of the
+time. Removal searches run at 5 ps, because the release races the discharge of Y: scratch runs of the
+removal bench's deck on ob_tspcffrn_1 at tt (netlist of `signoff extract` at commit a600ad8), after a
+stored 1 and with 0.01 ns slews, kept Q at 0 with a release 7.9 ps after the edge at a 20 ps step, and
+let the edge set Q at 5 ps and at 1 ps. A release 10 ps after the edge kept Q at 0 at all three steps.
 
 A constraint point passes by the capture criterion of design review R8: Q crosses VDD/2 towards the new
 value within 110% of the settled CLK to Q and does not cross back before the next active edge. A removal
@@ -94,7 +98,8 @@ widths at the middle slews, 0.5 ns at tt and 2.5 ns at ss. Times in ps.
 | ob_plff_1 | ss | 762.5 / 745.1 | 1049.5 / 1069.7 | 2386.6 / 2295.7 | 481.8 / 1132.2 |
 
 ob_tspcffrn_1's RESET_B, at the same points: RESET_B to Q 246.5 ps (tt) and 373.6 ps (ss), recovery
-522.8 and 1372.4 ps, removal -21.5 and -60.5 ps, least RESET_B low 522.9 and 1349.0 ps.
+522.8 and 1372.4 ps, removal 64.5 and 201.8 ps (lib/ at commit 9442213, which changes nothing else),
+least RESET_B low 522.9 and 1349.0 ps.
 
 A hold is D's change after the edge, so ob_plff_1's hold covers its internal pulse. A negative hold of
 a TSPC cell's falling D is D falling before the edge while a 1 is still captured.

@@ -30,14 +30,20 @@ works against a pull-down.
 | MP14, MN15 | MP14 pulls X up. MN15, in series with MN3, opens stage 1's pull-down, which D could otherwise turn on. |
 | MP16, MN17 | MP16 pulls QB up, so Q is 0. MN17, in series with MN8 and MN9, opens stage 3's pull-down. |
 
-With X held high, MP12 is off. QB is high, so MP13 is off too, and Y is not precharged. While CLK is high,
-MN5 and MN6 discharge Y. Y is therefore 0 at the end of any clock-high phase under reset. After RESET_B
-rises, Q stays 0 until the next rising edge:
+With X held high, MP12 is off. QB is high, so MP13 is off too, and nothing precharges Y: it keeps the
+level it had when RESET_B fell. After a stored 1, or with D at 1, a CLK-low phase leaves Y precharged
+through MP13 or MP12 and MP4, so a reset asserted in that phase reaches the next rising edge with Y high.
+While CLK is high, MN5 and MN6 discharge Y. Y is therefore 0 at the end of any clock-high phase under
+reset. After RESET_B rises, Q stays 0 until the next rising edge:
 
 | RESET_B rises while | then |
 |---|---|
 | CLK is low | stage 1 drives X to the inverse of D again and Y is precharged if D is 1. QB keeps its 1 on its own capacitance because MN8 is off. The next rising edge captures D. |
-| CLK is high | Y is 0, so MP7 holds QB at 1 and MN9 is off. X may fall if D is 1, which does not move Y while CLK is high. The next rising edge captures D. |
+| CLK is high, the removal or later after the edge | Y has fallen, so MP7 holds QB at 1 and MN9 is off. X may fall if D is 1, which does not move Y while CLK is high. The next rising edge captures D. |
+| CLK is high, sooner after the edge | if Y is still high and D is 1, D pulls X down through MN3 and MN15, which stops Y's discharge through MN5, and MN8, MN9 and MN17 pull QB down: the edge sets Q. |
+
+The removal of the Liberty is the greatest over reset histories that include those leaving Y precharged
+(doc/characterisation.md).
 
 MN17 matters only while Y is still 1 at the moment RESET_B falls with CLK high. Without it, MP16 would
 work against MN8 and MN9 until Y discharges. The reset bench does not catch its removal. A scratch run of
@@ -137,8 +143,31 @@ The .mag view's run gave 0 for both rows at all three corners. CLK to Q rising i
 ob_tspcff_1's at tt (141.0 ps), because MN17 adds a third device to stage 3's pull-down.
 
 Recovery and removal of RESET_B, its least low pulse and RESET_B to Q are characterised into both
-Liberty libraries (doc/characterisation.md). At tt with 0.5 ns CLK and RESET_B slews, recovery is 522.8 ps and
-removal -21.5 ps (lib/ at commit 48fb34e).
+Liberty libraries (doc/characterisation.md). At tt with 0.5 ns CLK and RESET_B slews, recovery is 522.8
+ps (lib/ at commit 48fb34e) and removal 64.5 ps (lib/ at commit 9442213).
+
+benches/ob_tspcffrn_1_removal.py holds each Liberty's removal table to the extracted cell, at
+tt_025C_1v80 and ss_100C_1v80. At each of the 9 entries it runs four histories: Q stored as 1 or 0, D at
+1 or 0 while RESET_B falls with CLK low, D at 1 under the reset, and RESET_B released at the table's
+removal after the edge, on straight ramps of the entry's slews with Q into 5 fF. Q must stay under VDD/2
+from the edge on (row ob_tspcffrn_1_removal_errors, at most 0). At the centre CLK slew and the first
+RESET_B slew, a release 5% of CLK's 0-100% ramp sooner must let the edge move Q past VDD/2 in at least
+one history (row ob_tspcffrn_1_removal_short_disturbed, at least 1). That entry and that gap are the
+ones at which signoff's arcs check judges removal. The arcs check starts from RESET_B low with no stored
+value, where Y is not precharged at the edge, and calls the table too large there; its removal items
+stand on signoff/pending as a 'tool:' row, and these two rows stand in for them.
+
+`signoff sim signoff/obrine.toml ob_tspcffrn_1_removal` at commit 2dcd8fb, libraries of 9442213:
+
+| figure | tt 25 C | ss 100 C |
+|---|---|---|
+| removal_errors, of 36 | 0 | 0 |
+| greatest Q after a release at the removal (mV) | 478.8 | 506.7 |
+| removal_short_disturbed, of 4 | 3 | 3 |
+
+Q's greatest peaks come after a stored 1 with D at 1: at tt with CLK 1.5 ns and RESET_B 0.5 ns, and at ss
+with CLK 5 ns and RESET_B 0.01 ns. In the short releases every history but a stored 0 with D at 0 lets
+the edge set Q.
 
 ## Energy
 
