@@ -46,6 +46,12 @@ signoff/obrine.limits.toml is a locked copy of the specification's limits and is
 | ob_tspcffrn_1 | ob_tspcff_1 with an active-low asynchronous reset RESET_B | 13 sites, 5.98 x 2.72 um | doc/cells/ob_tspcffrn_1.md |
 | ob_plff_1 | rising-edge D flip-flop: static latch with its own pulse generator, which fires only when D differs from Q | 31 sites, 14.26 x 2.72 um | doc/cells/ob_plff_1.md |
 
+The cells are designed for VPWR = 1.8 V with tt, ss and ff devices from 25 C to 125 C, and are verified
+at 1.8 V only. Outside this range only ob_plff_1's kit-driven capture bench has been run, with D from
+sky130_fd_sc_hd__nor2_1 and from sky130_fd_sc_hd__buf_1: it gave no errors at ss, -40 C, 1.8 V, nor at
+ss, 1.60 V and 25, 100 and 125 C (`signoff sim signoff/obrine.toml ob_plff_1_kit_capture --corner
+ss_100C_1v80` with `--at temp=-40` and with `--at vdd=1.6`, at commit 1b7f414).
+
 The plan's other cells are listed in signoff/pending.
 
 ## Layout

@@ -210,9 +210,10 @@ bracket's ends fail and pass. A point passes when Q crosses VDD/2 within 110% of
 | ff | rising | 116.7 | 206.2 |
 | ff | falling | 175.0 | 135.9 |
 
-The stated setup times are 0.40 ns for a rising D and 0.26 ns for a falling D, the ss figures rounded up
-to 10 ps. capture_long holds the cell to them at every corner. The same script on the first drawing's
-netlist (5d9d51c) gave -4.7 and 171.1 ps at tt and -8.6 and 210.2 ps at ss.
+The stated setup times, for 100 ps CLK and D edges, are 0.40 ns for a rising D and 0.26 ns for a falling
+D, the ss figures rounded up to 10 ps; with slower edges they do not hold at ss or ff, and the Liberty
+tables apply. capture_long holds the cell to them at every corner with its 100 ps edges. The same script
+on the first drawing's netlist (5d9d51c) gave -4.7 and 171.1 ps at tt and -8.6 and 210.2 ps at ss.
 
 ## Clock-path threshold
 
