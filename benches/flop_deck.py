@@ -51,6 +51,26 @@ class SearchError(Exception):
     pass
 
 
+class SettingError(ValueError):
+    pass
+
+
+def signoff_settings(*names):
+    """the values of signoff's variables for a command bench, in the order named; SIGNOFF_VDD as a number"""
+    values = []
+    for name in names:
+        if name not in os.environ:
+            raise SettingError(f"{name} is not set")
+        value = os.environ[name]
+        if name == "SIGNOFF_VDD":
+            try:
+                value = float(value)
+            except ValueError:
+                raise SettingError(f"SIGNOFF_VDD is {value!r}") from None
+        values.append(value)
+    return values
+
+
 def bisect(passes, lo, hi, steps):
     """least passing value to within (hi - lo) / 2**steps; lo must fail and hi pass"""
     if steps < 1:

@@ -3,7 +3,6 @@
 the copy's own enable driver turns an ideal PB pulse with PB's edges into P."""
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
 import sys
@@ -333,15 +332,11 @@ def run(header, netlist, vdd, folder, report=lambda name, value: None):
 
 
 def main(argv):
-    env = os.environ
     try:
-        header, netlist, folder = (env[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = float(env["SIGNOFF_VDD"])
-    except KeyError as e:
-        print(f"ob_plff_1_pulse: {e.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"ob_plff_1_pulse: SIGNOFF_VDD is {env['SIGNOFF_VDD']!r}", file=sys.stderr)
+        header, netlist, folder, vdd = flop_deck.signoff_settings("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                                  "SIGNOFF_VDD")
+    except flop_deck.SettingError as e:
+        print(f"ob_plff_1_pulse: {e}", file=sys.stderr)
         return 2
 
     def report(name, value):

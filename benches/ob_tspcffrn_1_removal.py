@@ -4,7 +4,6 @@ removal_rising table, and after each stored Q and each D at the assertion, Q mus
 rising edge. At the entry that signoff's arcs check judges, a release 5% of CLK's ramp sooner must let the
 edge move Q in some history, so that the table is not larger than the cell needs there."""
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -207,16 +206,11 @@ def run(header, netlist, liberty, vdd, folder, report=print):
 
 
 def main(argv):
-    env = os.environ
     try:
-        header, netlist, folder, corner = (env[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                                            "SIGNOFF_CORNER"))
-        vdd = float(env["SIGNOFF_VDD"])
-    except KeyError as e:
-        print(f"ob_tspcffrn_1_removal: {e.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError:
-        print(f"ob_tspcffrn_1_removal: SIGNOFF_VDD is {env['SIGNOFF_VDD']!r}", file=sys.stderr)
+        header, netlist, folder, corner, vdd = flop_deck.signoff_settings(
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    except flop_deck.SettingError as e:
+        print(f"ob_tspcffrn_1_removal: {e}", file=sys.stderr)
         return 2
     liberty = argv[1] if len(argv) > 1 else LIBERTY.format(corner=corner)
     try:

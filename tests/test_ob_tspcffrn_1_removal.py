@@ -139,6 +139,13 @@ def test_main_without_the_signoff_environment_fails(monkeypatch):
     assert bench.main(["ob_tspcffrn_1_removal.py"]) == 2
 
 
+def test_main_with_a_garbled_vdd_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    assert bench.main(["ob_tspcffrn_1_removal.py"]) == 2
+
+
 # the schematic, at tt: a release long after the edge keeps Q at 0 in every history, and one 1.5 ns before
 # the edge lets it capture D's 1
 
