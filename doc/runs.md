@@ -229,3 +229,39 @@ ob_plff_1 at ss with 35 devices, sets the stage, and the script took 967 s, 16 m
 minute budget. A 2-core machine runs two cell-corners at a time: about 2671 / 2 s, 22 minutes, plus half
 of pcells' 296 s beside it and 295 s for the other stages, about 30 minutes for the whole script, inside
 the specification's 60. That estimate was not run on a 2-core machine.
+
+## Commit 1b7f414
+
+Command: `git clone . /tmp/x/main && cd /tmp/x/main && env -i HOME=/tmp/emptyhome19 PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT PDK=$PDK CI=true bash .ci/run`, with a read-only copy of shared/ at /tmp/x/shared. During the characterisation, `signoff sim` runs of ob_plff_1_kit_capture (twice), ob_tspcffrn_1_removal and ob_plff_1_pulse shared the machine for a few minutes. ob_tspcffrn_1's removal is searched over five histories at a 5 ps step.
+
+| stage | what runs | time (s) | exit |
+|---|---|---|---|
+| setup | venv, pytest, tool checks | 4 | 0 |
+| library | `cargo build --release --locked`, `obrine build` (three cells), `obrine sweep tests/cases/pcell_sweep.txt` | 15 | 0 |
+| pcells | `signoff run signoff/pcells.toml`, beside the characterisation | 273 | 0 |
+| characterise | `make liberty` and `make verilog` into build/lib and build/verilog, every cell | 951 | 0 |
+| tests | `make extract`, `cargo test`, pytest (281 passed, 2 listed misses) | 147 | 0 |
+| signoff | `signoff run signoff/obrine.toml`, with the pulse-delay fault, the kit capture rows and the removal rows | 103 | 0 |
+| signoff-mag | `signoff run signoff/obrine.toml -D view=mag --only drc,abutment,lvs,lef,original,spec` | 76 | 0 |
+| total | wall clock, pcells inside characterise | 1296 | 0 |
+
+| cell | corner | transients | time (s) |
+|---|---|---|---|
+| ob_tspcff_1 | tt_025C_1v80 | 642 | 153 |
+| ob_tspcff_1 | ss_100C_1v80 | 642 | 233 |
+| ob_tspcffrn_1 | tt_025C_1v80 | 1419 | 656 |
+| ob_tspcffrn_1 | ss_100C_1v80 | 1424 | 949 |
+| ob_plff_1 | tt_025C_1v80 | 642 | 401 |
+| ob_plff_1 | ss_100C_1v80 | 642 | 581 |
+
+The GDS run ended SIGNOFF OPEN with routed and arcs open. arcs failed only its two removal items of
+ob_tspcffrn_1, which stand on signoff/pending as a 'tool:' row (doc/cells/ob_tspcffrn_1.md). lock, drc,
+abutment, lvs, pex, lef, original, spec (ten rows), rebuilt (lef/, cdl/, lib/ and verilog/), liberty
+(41 items), logic (16 items), goals and faults passed. The .mag run passed its drawn checks and the ten
+spec rows.
+
+The characterisation took 2973 s of one core, 5411 transients. On 8 cores the longest cell-corner, 949
+s, ob_tspcffrn_1 at ss, sets the stage, and the script took 1296 s, 22 minutes, inside the 30 minute
+budget. A 2-core machine runs two cell-corners at a time: about 2973 / 2 s, 25 minutes, plus half of
+pcells' 273 s beside it and 345 s for the other stages, about 33 minutes for the whole script, inside
+the specification's 60. That estimate was not run on a 2-core machine.
