@@ -16,18 +16,20 @@ from obrine.char.kit import LibertyError, read_liberty  # noqa: E402
 
 CELL = "ob_tspcffrn_1"
 PIN, RELATED = "RESET_B", "CLK"
+# in any order, each on the deck's net of its own name
+PORTS = ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")
 LIBERTY = "lib/obrine__{corner}.lib"
 
 # (Q stored at the first edge, D while RESET_B falls); D is 1 at the edge under test in every history
 HISTORIES = ((1, 1), (1, 0), (0, 1), (0, 0))
 
-# times in ns. Held moves have 0.1 ns 0-100% ramps: CLK stores Q at 1.0 ns and falls at 2.5 ns, D takes
-# the history's value at 3.0 ns, RESET_B falls at 4.0 ns with CLK low, and D rises under the reset at
-# 4.5 ns. The edge under test and the release follow, GAP after D's move at the earliest.
 # signoff's arcs check tries the removal at the centre CLK slew and the first RESET_B slew, and a release
 # 5% of CLK's 0-100% ramp before it (41.67 ps at tt, with CLK at 0.5 ns)
 SHORT = 0.05
 
+# times in ns. Held moves have 0.1 ns 0-100% ramps: CLK stores Q at 1.0 ns and falls at 2.5 ns, D takes
+# the history's value at 3.0 ns, RESET_B falls at 4.0 ns with CLK low, and D rises under the reset at
+# 4.5 ns. The edge under test and the release follow, GAP after D's move at the earliest.
 HELD_RAMP = 0.1
 STORE, CLK_FALL, D_SET, ASSERT, D_UP = 1.0, 2.5, 3.0, 4.0, 4.5
 GAP = 0.5
@@ -103,10 +105,8 @@ def point_deck(header, netlist, ports, history, clk_ramp, reset_ramp, removal, v
         d += ramp(D_UP, 0, vdd, HELD_RAMP)
     reset = [(0, vdd), *ramp(ASSERT, vdd, 0, HELD_RAMP), *ramp(release, 0, vdd, reset_ramp)]
     start = edge - clk_ramp / 2
-    nets = {"CLK": "CLK", "D": "D", "RESET_B": "RESET_B", "Q": "Q", "VGND": "VGND", "VNB": "VNB", "VPB": "VPB",
-            "VPWR": "VPWR"}
-    if sorted(ports) != sorted(nets):
-        raise BenchError(f"{CELL} has ports {' '.join(ports)}")
+    if sorted(ports) != sorted(PORTS):
+        raise BenchError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     return "\n".join([
         f"{CELL} removal after Q {stored} and D {d_assert}",
         f".include {Path(header).resolve()}",
@@ -118,7 +118,7 @@ def point_deck(header, netlist, ports, history, clk_ramp, reset_ramp, removal, v
         f"vclk CLK 0 {pwl(clk)}",
         f"vd D 0 {pwl(d)}",
         f"vreset RESET_B 0 {pwl(reset)}",
-        f"xdut {' '.join(nets[p] for p in ports)} {CELL}",
+        f"xdut {' '.join(ports)} {CELL}",
         "cload Q 0 5f",
         ".control",
         "set num_threads=1",
@@ -186,7 +186,7 @@ def run(header, netlist, liberty, vdd, folder, report=print):
         run_folder.mkdir(parents=True, exist_ok=True)
         text = point_deck(header, netlist, ports, history, clk_slew / swing, reset_slew / swing, release, vdd)
         output = flop_deck.simulate(run_folder, text)
-        got = {name: measured(output, name) for name in ("q_stored", "q_reset", "q_peak")}
+        got = {quantity: measured(output, quantity) for quantity in ("q_stored", "q_reset", "q_peak")}
         judge(history, got["q_stored"], got["q_reset"], got["q_peak"], vdd)
         report(f"stored Q {history[0]}, D {history[1]} at the assertion, CLK slew {clk_slew:g} ns, RESET_B slew "
                f"{reset_slew:g} ns, release {release * 1e3:.1f} ps after the edge: Q peaks at {got['q_peak']:.3f} V")
